@@ -1,0 +1,56 @@
+CONFIG := signoff/ldo.toml
+ROW_BENCHES := stability dc dropout load_step psrr iq noise startup
+SIGNOFF := signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all typical check test signoff review plots clean
+
+all: typical
+
+# PYTHON ENVIRONMENT
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# TYPICAL CORNER
+typical: $(VENV)/installed
+	@mkdir -p build
+	@rm -f build/typical.md
+	@for bench in $(ROW_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/typical.$$bench.log 2>&1 || { cat build/typical.$$bench.log; exit 1; }; \
+	  tail -n +3 build/signoff/ldo.sim.$$bench/spec/table.md >> build/typical.md; \
+	done
+	@printf '| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n' | cat - build/typical.md
+
+# TESTS AND SIGN-OFF
+check: test signoff
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff: $(VENV)/installed
+	@echo "Pending rows (signoff/pending):"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+# DESIGN-REVIEW RUNS
+review: $(VENV)/installed
+	@mkdir -p build/review
+	@for corner in tt ss_cold ff_hot; do \
+	  for load in 1e-4 5e-2; do \
+	    $(SIGNOFF) sim $(CONFIG) open_loop --corner $$corner --at iload=$$load > build/review/open_loop.$$corner.$$load.log 2>&1; \
+	    grep '^open_loop' build/review/open_loop.$$corner.$$load.log; \
+	  done; \
+	  $(SIGNOFF) sim $(CONFIG) buffer --corner $$corner > build/review/buffer.$$corner.log 2>&1; grep '^buffer' build/review/buffer.$$corner.log; \
+	  $(SIGNOFF) sim $(CONFIG) bias --corner $$corner > build/review/bias.$$corner.log 2>&1; grep '^bias' build/review/bias.$$corner.log; \
+	done
+
+# DATASHEET PLOTS
+plots: $(VENV)/installed
+	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py
+
+clean:
+	rm -rf build

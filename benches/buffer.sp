@@ -1,0 +1,98 @@
+* buffer: follower gain, local loop margin and gate pole with the pass load
+
+vin vin 0 {vdd}
+vbuf vin vinb 0
+
+* IBN DIODE AND BENCH SINK
+xpd1 ibn ibn vin vin sg13_hv_pmos w=4u l=2u ng=1
+xpd2 ibn ibn vin vin sg13_hv_pmos w=4u l=2u ng=1
+ibn ibn 0 2u
+
+x1 vinb 0 va ibn gate buffer
+xp vin gate drain pass
+vdrain drain 0 1.8
+vva va 0 1
+
+* Current half of the loop probe, at the shunt gate side of the break.
+iprobe 0 x1.xg dc 0 ac 0
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* VA AT 0.1 AND 50 MA
+dc vva 0 4 2m
+let ipass = i(vdrain)
+meas dc va_heavy when ipass=50m
+meas dc va_light when ipass=0.1m cross=last
+set va_heavy_v = $&va_heavy
+set va_light_v = $&va_light
+
+set pm_worst = 360
+set valid = 1
+foreach va_point $va_light_v $va_heavy_v
+  alter vva dc = $va_point
+  op
+  if v(x1.hl) < v(vin)/2
+    set valid = 0
+  end
+  let vsg_follower = v(gate) - v(va)
+  let ibuf = i(vbuf)*1e6
+  set vsg_follower_v = $&vsg_follower
+  set ibuf_v = $&ibuf
+
+  * follower response, VA driven
+  alter vva acmag = 1
+  ac dec 40 1k 10g
+  let follow = mag(v(gate)/v(va))
+  let gain = follow[0]
+  meas ac f_gate when follow=gain/sqrt(2)
+  let cva = -imag(i(vva)[160])/(2*pi*frequency[160])*1e15
+  set gain_v = $&gain
+  set f_gate_v = $&f_gate
+  set cva_v = $&cva
+  alter vva acmag = 0
+
+  * LOCAL LOOP, VOLTAGE AND CURRENT INJECTION
+  alter @v.x1.vloop[acmag] = 1
+  ac dec 40 1k 10g
+  set voltage_plot = $curplot
+  alter @v.x1.vloop[acmag] = 0
+  alter iprobe acmag = 1
+  ac dec 40 1k 10g
+  alter iprobe acmag = 0
+  let tv = -{$voltage_plot}.v(x1.x)/{$voltage_plot}.v(x1.xg)
+  let ti = -i(v.x1.vloop)/(i(v.x1.vloop)+1)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_mag = mag(loop)
+  let loop_phase = 180/pi*cph(loop)
+
+  * worst margin over every unity crossing
+  let k = 1
+  let n = length(loop_mag)
+  while k < n
+    let above = loop_mag[k-1] - 1
+    let below = loop_mag[k] - 1
+    if above*below <= 0
+      let share = above/(above - below)
+      let pm = 180 + loop_phase[k-1] + (loop_phase[k] - loop_phase[k-1])*share
+      if pm < $pm_worst
+        set pm_worst = $&pm
+      end
+    end
+    let k = k + 1
+  end
+end
+
+if $valid = 0
+  echo "buffer: hold still asserted with IBN at its full value"
+else
+  echo "gain_b = $gain_v"
+  echo "vsg_follower_v = $vsg_follower_v"
+  echo "local_pm_deg = $pm_worst"
+  echo "gate_pole_hz = $f_gate_v"
+  echo "va_cap_ff = $cva_v"
+  echo "ibuf_ua = $ibuf_v"
+end
+.endc
+.end

@@ -1,0 +1,75 @@
+* LDO dropout at 50 mA, input swept down to 1.6 V
+.include $ROOT/cells/ldo.spice
+.include $ROOT/cells/core.spice
+
+* SUPPLY AND REFERENCE
+* The series source lowers the pin from {vdd} down to 1.6 V.
+vsupply supply 0 {vdd}
+vdrop supply supplydown 0
+rsupply supplydown vin 50m
+cin vin 0 1u
+vrefsource refsource 0 {vref}
+rref refsource vref 10k
+
+* REGULATOR
+xldo vin vref vout vout 0 ldo
+
+* OUTPUT NETWORK
+cout vout esrnode 4.7u
+resr esrnode 0 1m
+* 36 ohm draws 50 mA at the regulated output and keeps the operating point well posed
+rload vout 0 36
+
+* REFERENCE CURRENT READOUT
+* A replica of the lower rppd half of the reference sits at copies of its end
+* voltages, so it carries the reference current without an ammeter in the cell.
+ereplicatop replicatop 0 xldo.xbias.rmid 0 1
+ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
+xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
+vreplica replicasense replicabottom 0
+
+* OPERATING POINT HINTS
+* The output starts regulated, to avoid railed solutions,
+* and the hold and start-up logic starts in its running state.
+.nodeset v(vout)=1.8
+.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.xbuffer.hb)=0 v(xldo.xcore.xbuffer.hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+
+.control
+set num_threads=1
+* 1 TOhm from every node lets source stepping settle the hold and start-up
+* inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
+* solver from dropping those tiny conductances, which broke the AC operating points.
+option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+let span = @vsupply[dc] - 1.6
+set span = $&span
+dc vdrop 0 $span 1m
+let ibias_ua = i(vreplica)[0] * 1e6
+let vnom = v(vout)[0]
+set biasok = 0
+if ibias_ua > 0.1
+  set biasok = 1
+end
+set vnom = $&vnom
+echo "vout_start_v = $&vnom"
+let vtarget = 0.99 * $vnom
+meas dc vin_at find v(vin) when v(vout)=vtarget fall=1
+meas dc va_at find v(xldo.xcore.va) when v(vout)=vtarget fall=1
+meas dc gate_at find v(xldo.gate) when v(vout)=vtarget fall=1
+let vsg_follower = gate_at - va_at
+let dropout = (vin_at - vtarget) * 1000
+echo "va_at_v = $&va_at"
+echo "gate_at_v = $&gate_at"
+echo "vsg_follower_v = $&vsg_follower"
+
+if $biasok = 0
+  echo "not regulating: reference current below half its value"
+else
+  if $vnom < 1.7 or $vnom > 1.9
+    echo "not regulating: output $vnom V at the corner supply, outside 1.7 to 1.9 V"
+  else
+    echo "dropout_mv = $&dropout"
+  end
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+* LDO at light load with the input swept down to 1.6 V
+.include $ROOT/cells/ldo.spice
+.include $ROOT/cells/core.spice
+
+* SUPPLY AND REFERENCE
+* The series source lowers the pin from {vdd} down to 1.6 V.
+vsupply supply 0 {vdd}
+vdrop supply supplydown 0
+rsupply supplydown vin 50m
+cin vin 0 1u
+vrefsource refsource 0 {vref}
+rref refsource vref 10k
+
+* REGULATOR
+xldo vin vref vout vout 0 ldo
+
+* OUTPUT NETWORK
+cout vout esrnode 4.7u
+resr esrnode 0 1m
+* The load is an ideal sink that fades out below 0.3 V, so the operating point
+* has no solution with the output driven below ground; at 1.8 V it is exact.
+bload vout 0 i = 1e-4 * tanh(v(vout) / 0.1)
+
+* REFERENCE CURRENT READOUT
+* A replica of the lower rppd half of the reference sits at copies of its end
+* voltages, so it carries the reference current without an ammeter in the cell.
+ereplicatop replicatop 0 xldo.xbias.rmid 0 1
+ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
+xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
+vreplica replicasense replicabottom 0
+
+* OPERATING POINT HINTS
+* The output starts regulated, to avoid the railed solutions of an ideal load,
+* and the hold and start-up logic starts in its running state.
+.nodeset v(vout)=1.8
+.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.xbuffer.hb)=0 v(xldo.xcore.xbuffer.hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+
+.control
+set num_threads=1
+* 1 TOhm from every node lets source stepping settle the hold and start-up
+* inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
+* solver from dropping those tiny conductances, which broke the AC operating points.
+option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+let span = @vsupply[dc] - 1.6
+set span = $&span
+dc vdrop 0 $span 1m
+let ibias_ua = i(vreplica)[0] * 1e6
+let vnom = v(vout)[0]
+set biasok = 0
+if ibias_ua > 0.1
+  set biasok = 1
+end
+set vnom = $&vnom
+echo "vout_start_v = $&vnom"
+let headroom = (v(vin) - v(vout)) * 1000
+let last = length(v(vout)) - 1
+let vout_low = v(vout)[last]
+let gate_low = v(xldo.gate)[last]
+let inside = v(vin) le 1.8
+let follow_mv = maximum(headroom * inside)
+meas dc vout_at_1v8 find v(vout) when v(vin)=1.8 fall=1
+echo "vout_1v6_v = $&vout_low"
+echo "gate_1v6_v = $&gate_low"
+
+if $biasok = 0
+  echo "not regulating: reference current below half its value"
+else
+  if $vnom < 1.7 or $vnom > 1.9
+    echo "not regulating: output $vnom V at the corner supply, outside 1.7 to 1.9 V"
+  else
+    echo "follow_mv = $&follow_mv"
+  end
+end
+.endc
+.end

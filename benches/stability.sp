@@ -1,0 +1,75 @@
+* LDO loop gain by Tian's method, probe between VOUT and SENSE
+.include $ROOT/cells/ldo.spice
+.include $ROOT/cells/core.spice
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 {vdd}
+rsupply supply vin 50m
+cin vin 0 1u
+vrefsource refsource 0 {vref}
+rref refsource vref 10k
+
+* REGULATOR
+xldo vin vref sense vout 0 ldo
+
+* OUTPUT NETWORK
+cout vout esrnode 4.7u
+resr esrnode 0 {max(esr, 1u)}
+cbypass vout bypassnode {max(cbyp, 1e-18)}
+rbypass bypassnode 0 5m
+* The load is an ideal sink that fades out below 0.3 V, so the operating point
+* has no solution with the output driven below ground; at 1.8 V it is exact.
+bload vout 0 i = {iload} * tanh(v(vout) / 0.1)
+
+* REFERENCE CURRENT READOUT
+* A replica of the lower rppd half of the reference sits at copies of its end
+* voltages, so it carries the reference current without an ammeter in the cell.
+ereplicatop replicatop 0 xldo.xbias.rmid 0 1
+ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
+xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
+vreplica replicasense replicabottom 0
+
+* LOOP-GAIN PROBE
+* VOUT is the driving side, SENSE the loop input; both sources are zero at DC
+vprobe sense vout dc 0 ac 1
+iprobe 0 sense dc 0 ac 0
+
+* OPERATING POINT HINTS
+* The output starts regulated, to avoid the railed solutions of an ideal load,
+* and the hold and start-up logic starts in its running state.
+.nodeset v(vout)=1.8
+.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.xbuffer.hb)=0 v(xldo.xcore.xbuffer.hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+* 1 TOhm from every node lets source stepping settle the hold and start-up
+* inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
+* solver from dropping those tiny conductances, which broke the AC operating points.
+option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+op
+let ibias_ua = i(vreplica) * 1e6
+let vout_op = v(vout)
+echo "vout_op_v = $&vout_op"
+echo "ibias_op_ua = $&ibias_ua"
+set regulating = 0
+if ibias_ua > 0.1 and vout_op > 1.7 and vout_op < 1.9
+  set regulating = 1
+end
+
+* The loop files are written only while the regulator regulates, so the post step fails otherwise.
+if $regulating = 1
+  ac dec 20 0.1 1g
+  wrdata loop_voltage.txt v(vout) v(sense) i(vprobe)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 20 0.1 1g
+  wrdata loop_current.txt v(vout) v(sense) i(vprobe)
+else
+  echo "not regulating: reference current $&ibias_ua uA, output $&vout_op V"
+end
+.endc
+.end

@@ -1,0 +1,84 @@
+.subckt amp VIN VSS REF FB IBN VA
+
+* IBN DIODE
+* 2 uA from the bias; every PMOS mirror of the core copies this unit at 1 uA
+xibn1 IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u
+xibn2 IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u
+
+* TAILS
+* 1 uA a side; long unit keeps Vsd(sat) near 0.15 V at 2.2 V input
+xtail1 tail1 IBN VIN VIN sg13_hv_pmos w=4u l=2u
+xtail2 tail2 IBN VIN VIN sg13_hv_pmos w=4u l=2u
+
+* INPUT PAIR
+* FB sits on the side that feeds the mirror diode, so VA rises with FB
+xinfb fold1 FB tail1 tail1 sg13_hv_pmos w=20u l=1u
+xinref fold2 REFSLOW tail2 tail2 sg13_hv_pmos w=20u l=1u
+
+* SOFT START
+* 10 MOhm and 10 pF filter the reference with a 0.1 ms time constant, so at a cold
+* start the output follows a slow reference and the inrush stays near 0.1 A
+xrsoft REF REFSLOW VSS rhigh w=0.5u l=100u b=36
+xcsoft1 REFSLOW VSS cap_cmim w=58u l=58u
+xcsoft2 REFSLOW VSS cap_cmim w=58u l=58u
+
+* DEGENERATION
+* 300 kOhm of rppd between the sources sets Gm near 5 uS, so A_mid is a ratio of rppd
+* values and the amplifier GBW stays near 2 MHz
+xrdeg tail1 tail2 VSS rppd w=0.5u l=57u b=9
+
+* NMOS BIAS
+* 1 uA diode; the sinks repeat it twice for 2 uA
+xpbn nbias IBN VIN VIN sg13_hv_pmos w=4u l=2u
+xnbias nbias nbias VSS VSS sg13_hv_nmos w=3u l=12u
+* cascode gate: a narrow long diode sets Vgs about 0.25 V above the sinks
+xpbc ncasc IBN VIN VIN sg13_hv_pmos w=4u l=2u
+xncasc ncasc ncasc VSS VSS sg13_hv_nmos w=0.5u l=8u
+
+* FOLDING SINKS
+* 2 uA each, so the cascodes carry 1 uA at balance
+* Long and narrow: the degenerated pair refers their mismatch to the input
+* by gm(sink) / Gm, so their gm is kept low and their area large.
+xsink1a fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink1b fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink2a fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink2b fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+
+* CASCODES
+xcasc1 mirror ncasc fold1 VSS sg13_hv_nmos w=4u l=1u
+xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
+
+* MIRROR LOAD
+* long channel for output resistance and low gm, as for the sinks
+xmir1 mirror mirror VIN VIN sg13_hv_pmos w=4u l=16u
+xmir2 VA mirror VIN VIN sg13_hv_pmos w=4u l=16u
+
+* SHAPING PAIR
+* R about 4 MOhm sets A_mid = Gm R / 2 near 10; C puts Zx near 0.27 kHz
+* bottom plates on the mirror diode, where the node is low impedance
+xrs VA shape VSS rppd w=0.5u l=96u b=79
+xcs shape mirror cap_cmim w=70u l=70u
+xcs2 shape mirror cap_cmim w=70u l=70u
+xcs3 shape mirror cap_cmim w=70u l=70u
+xcs4 shape mirror cap_cmim w=70u l=70u
+xcs5 shape mirror cap_cmim w=70u l=70u
+xcs6 shape mirror cap_cmim w=70u l=70u
+xcs7 shape mirror cap_cmim w=70u l=70u
+xcs8 shape mirror cap_cmim w=70u l=70u
+xcs9 shape mirror cap_cmim w=70u l=70u
+xcs10 shape mirror cap_cmim w=70u l=70u
+xcs11 shape mirror cap_cmim w=70u l=70u
+xcs12 shape mirror cap_cmim w=70u l=70u
+xcs13 shape mirror cap_cmim w=70u l=70u
+xcs14 shape mirror cap_cmim w=70u l=70u
+xcs15 shape mirror cap_cmim w=70u l=70u
+xcs16 shape mirror cap_cmim w=70u l=70u
+xcs17 shape mirror cap_cmim w=70u l=70u
+xcs18 shape mirror cap_cmim w=70u l=70u
+xcs19 shape mirror cap_cmim w=70u l=70u
+xcs20 shape mirror cap_cmim w=70u l=70u
+
+* WIRE LOADS
+cwva VA VSS 20f
+cwmir mirror VSS 0.6p
+.ends amp

@@ -1,0 +1,211 @@
+"""Loop gain, phase margin and unity-gain frequency from a Tian probe.
+
+The loop is broken between VOUT, the driving side (pass device, output
+capacitor and load), and SENSE, the loop input side (top of the divider).
+The probe and the control block below are pasted into the stability deck,
+which then writes loop_voltage.txt and loop_current.txt into its current
+folder. The probe sources are 0 V and 0 A at DC, so the operating point is
+the one of the unbroken loop. Both AC magnitudes must stay at 1, and a
+.save line, if the deck has one, must keep v(vout), v(sense) and
+i(vprobe). The numdgt setting gives wrdata 16 significant digits, because
+the combination below subtracts nearly equal numbers where |T| is small.
+
+    * LOOP-GAIN PROBE
+    vprobe sense vout dc 0 ac 1
+    iprobe 0 sense dc 0 ac 0
+
+    .control
+    set num_threads=1
+    set wr_singlescale
+    set wr_vecnames
+    set numdgt=15
+    op
+    print v(vout) v(sense)
+    ac dec 20 0.1 1g
+    wrdata loop_voltage.txt v(vout) v(sense) i(vprobe)
+    alter vprobe acmag=0
+    alter iprobe acmag=1
+    ac dec 20 0.1 1g
+    wrdata loop_current.txt v(vout) v(sense) i(vprobe)
+    .endc
+
+The method is the one of M. Tian, V. Visvanathan, J. Hantgan and K. Kundert,
+"Striving for small-signal stability", IEEE Circuits and Devices Magazine,
+2001. T is positive at DC for negative feedback, and PM = 180 + angle(T) at
+a unity crossing.
+
+Usage: python3 -m shaper.loopgain [DIR], with DIR defaulting to $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+VOLTAGE_FILE = "loop_voltage.txt"
+CURRENT_FILE = "loop_current.txt"
+VECTORS = ("v(vout)", "v(sense)", "i(vprobe)")
+HEADER = ["frequency"] + [name for name in VECTORS for _ in (0, 1)]
+
+
+class LoopGainError(Exception):
+    pass
+
+
+# READING
+
+def read_run(path):
+    """Return the frequency grid and one complex array per probe vector."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise LoopGainError(f"cannot read {path}: {error.strerror}") from None
+
+    lines = [line for line in lines if line.strip()]
+    if not lines:
+        raise LoopGainError(f"{path} is empty")
+    if lines[0].split() != HEADER:
+        raise LoopGainError(
+            f"{path}: header is not '{' '.join(HEADER)}' "
+            "(wrdata needs wr_singlescale and wr_vecnames)")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(HEADER):
+            raise LoopGainError(
+                f"{path}:{number}: {len(fields)} columns, expected {len(HEADER)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise LoopGainError(f"{path}:{number}: unparsable line '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise LoopGainError(f"{path}: fewer than two frequency points")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        bad = int(np.argmax(~np.all(np.isfinite(data), axis=1))) + 2
+        raise LoopGainError(f"{path}:{bad}: value is not finite")
+
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise LoopGainError(f"{path}: frequencies are not positive and increasing")
+
+    vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+               for k, name in enumerate(VECTORS)}
+    return frequency, vectors
+
+
+# LOOP GAIN
+
+def loop_gain(voltage_run, current_run):
+    """Combine the voltage-injection and current-injection runs into T(f)."""
+    frequency, first = voltage_run
+    frequency_current, second = current_run
+    if len(frequency) != len(frequency_current) or not np.allclose(
+            frequency, frequency_current, rtol=1e-9, atol=0):
+        raise LoopGainError("frequency grids of the two runs differ")
+
+    # probe state check
+    # A swapped pair of files or a missing alter shows up here, before it
+    # turns into a plausible-looking but wrong loop gain.
+    injected = first["v(sense)"] - first["v(vout)"]
+    scale = np.maximum(np.abs(first["v(sense)"]), np.abs(first["v(vout)"]))
+    if np.any(np.abs(injected - 1) > 1e-6 + 1e-6 * scale):
+        raise LoopGainError(f"{VOLTAGE_FILE}: probe voltage is not 1 V in every point")
+    residual = second["v(sense)"] - second["v(vout)"]
+    scale = np.maximum(np.abs(second["v(sense)"]), np.abs(second["v(vout)"]))
+    if np.any(np.abs(residual) > 1e-9 + 1e-6 * scale):
+        raise LoopGainError(f"{CURRENT_FILE}: probe voltage is not 0 V in every point")
+
+    # Middlebrook's combination
+    # T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(vout)/v(sense) in the
+    # voltage run and Ti = i/(1 - i) in the current run (i through vprobe,
+    # 1 A injected). It is multiplied through so that an ideal voltage-source
+    # driver (Ti infinite) or v(sense) = 0 divides by nothing.
+    sense = first["v(sense)"]
+    through = second["i(vprobe)"]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = (injected * through - sense) / (injected * (1 - through) + sense)
+    if not np.all(np.isfinite(gain)):
+        raise LoopGainError("loop gain is not finite at some frequency")
+    return frequency, gain
+
+
+# PHASE MARGIN
+
+def unwrapped_phase(gain):
+    """Phase in degrees, unwrapped upward from the lowest frequency.
+
+    The first point is placed in [-270, 90) deg. A negative-feedback loop
+    starts near 0 deg, while a loop with negative DC gain (positive feedback)
+    starts near -180 deg, so its margin comes out at or below 0 deg.
+    """
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    start = (phase[0] + 270) % 360 - 270
+    return phase - phase[0] + start
+
+
+def crossings(frequency, gain):
+    """Every unity crossing as (ugf_hz, pm_deg), interpolated in log frequency."""
+    # A loop gain below print resolution, far above crossover, can come out
+    # as exactly 0. It reads as -inf dB and stays below unity.
+    with np.errstate(divide="ignore"):
+        magnitude = 20 * np.log10(np.abs(gain))
+    phase = unwrapped_phase(gain)
+    logf = np.log10(frequency)
+    above = magnitude >= 0
+
+    found = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        ugf = 10 ** (logf[k] + fraction * (logf[k + 1] - logf[k]))
+        angle = phase[k] + fraction * (phase[k + 1] - phase[k])
+        found.append((ugf, 180 + angle))
+    return found
+
+
+def margins(frequency, gain):
+    """Return (pm_deg, loop_gain_db, ugf_hz) for the worst unity crossing."""
+    found = crossings(frequency, gain)
+    if not found:
+        raise LoopGainError(
+            f"loop gain never crosses unity between {frequency[0]:g} and "
+            f"{frequency[-1]:g} Hz, so the phase margin is undefined")
+    ugf, pm = min(found, key=lambda crossing: crossing[1])
+    return pm, 20 * np.log10(abs(gain[0])), ugf
+
+
+def measure(folder):
+    voltage_run = read_run(os.path.join(folder, VOLTAGE_FILE))
+    current_run = read_run(os.path.join(folder, CURRENT_FILE))
+    return margins(*loop_gain(voltage_run, current_run))
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) > 1:
+        print("usage: python3 -m shaper.loopgain [DIR]", file=sys.stderr)
+        return 2
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loopgain: error: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        pm, dc_gain, ugf = measure(folder)
+    except LoopGainError as error:
+        print(f"loopgain: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"pm_deg = {pm:.3f}")
+    print(f"loop_gain_db = {dc_gain:.3f}")
+    print(f"ugf_hz = {ugf:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

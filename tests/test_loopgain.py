@@ -1,0 +1,239 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shaper import loopgain
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "tests" / "cases" / "loop_two_pole.cir"
+FREQUENCY = np.logspace(-1, 9, 201)
+
+# TWO-POLE DECK VALUES
+DC_GAIN = 20e-6 * 1e6 * 1e-3 * 50e3   # both stages, output node loaded by rin
+POLE_1 = 1 / (2 * np.pi * 1e6 * 15.9155e-9)
+POLE_2 = 1 / (2 * np.pi * 50e3 * 159.155e-12)
+
+
+def two_pole_margin():
+    """Crossover and phase margin of the deck, solved in closed form."""
+    a = 1 / (POLE_1 * POLE_2) ** 2
+    b = 1 / POLE_1 ** 2 + 1 / POLE_2 ** 2
+    c = 1 - DC_GAIN ** 2
+    ugf = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - np.degrees(np.arctan(ugf / POLE_1) + np.arctan(ugf / POLE_2))
+    return ugf, pm
+
+
+def run_deck(folder, stage2_gm="1m"):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    text = DECK.read_text()
+    text, count = re.subn(r"^\.param stage2_gm=\S+$", f".param stage2_gm={stage2_gm}",
+                          text, flags=re.M)
+    assert count == 1
+    deck = folder / DECK.name
+    deck.write_text(text)
+    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def bilateral_runs(frequency, gm=1e-3, resistance=100e3, capacitance=1e-9, load=100e3):
+    """Probe readings of a VCCS into R||C at VOUT, with SENSE loaded by a resistor.
+
+    The true loop gain is gm times the two impedances in parallel. Voltage
+    injection alone reads about twice that when resistance equals load.
+    """
+    driving = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    sense = 1 / (1 + gm * driving + driving / load)
+    voltage_run = {"v(vout)": sense - 1, "v(sense)": sense, "i(vprobe)": -sense / load}
+    node = 1 / (1 / load + gm + 1 / driving)
+    current_run = {"v(vout)": node, "v(sense)": node, "i(vprobe)": (gm + 1 / driving) * node}
+    expected = gm * driving * load / (driving + load)
+    return voltage_run, current_run, expected
+
+
+def write_run(path, frequency, vectors):
+    lines = [" ".join(loopgain.HEADER)]
+    for k, value in enumerate(frequency):
+        fields = [value]
+        for name in loopgain.VECTORS:
+            fields += [vectors[name][k].real, vectors[name][k].imag]
+        lines.append(" ".join(f"{field:.15e}" for field in fields))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_pair(folder, frequency=FREQUENCY, **values):
+    voltage_run, current_run, _ = bilateral_runs(frequency, **values)
+    write_run(folder / loopgain.VOLTAGE_FILE, frequency, voltage_run)
+    write_run(folder / loopgain.CURRENT_FILE, frequency, current_run)
+
+
+def run_cli(*arguments, environment=None):
+    env = dict(os.environ, **(environment or {}))
+    return subprocess.run([sys.executable, "-m", "shaper.loopgain", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, env=env, timeout=60)
+
+
+def figures(stdout):
+    pairs = re.findall(r"^(\w+) = (\S+)$", stdout, flags=re.M)
+    assert [name for name, _ in pairs] == ["pm_deg", "loop_gain_db", "ugf_hz"], stdout
+    return {name: float(value) for name, value in pairs}
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+# LOOP OF IDEAL STAGES
+
+def test_two_pole_loop_through_ngspice(tmp_path):
+    stdout = run_deck(tmp_path)
+    operating_point = float(re.search(r"^v\(vout\) = (\S+)", stdout, flags=re.M).group(1))
+    assert operating_point == pytest.approx(1.2 * DC_GAIN / (1 + DC_GAIN), rel=1e-6)
+
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    ugf, pm = two_pole_margin()
+    assert abs(pm - 65.6) < 0.1
+    assert measured["pm_deg"] == pytest.approx(pm, abs=1.0)
+    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(DC_GAIN), abs=0.5)
+    assert measured["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+
+
+def test_positive_feedback_reads_negative_margin(tmp_path):
+    run_deck(tmp_path, stage2_gm="-1m")
+    result = run_cli(environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    ugf, pm = two_pole_margin()
+    assert measured["pm_deg"] == pytest.approx(pm - 180, abs=1.0)
+    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(DC_GAIN), abs=0.5)
+    assert measured["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+
+
+def test_fragment_in_docstring_matches_deck():
+    def fragment(text):
+        start = text.index("* LOOP-GAIN PROBE")
+        end = text.index(".endc", start) + len(".endc")
+        return [line.strip() for line in text[start:end].splitlines()]
+
+    assert fragment(loopgain.__doc__) == fragment(DECK.read_text())
+
+
+# ARITHMETIC ON SYNTHETIC LOOP GAIN
+
+def test_single_pole_margin():
+    gain = 100 / (1 + 1j * FREQUENCY / 1e3)
+    pm, dc_gain, ugf = loopgain.margins(FREQUENCY, gain)
+    assert pm == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(9999))), abs=0.05)
+    assert dc_gain == pytest.approx(40.0, abs=0.01)
+    assert ugf == pytest.approx(1e3 * np.sqrt(9999), rel=0.005)
+
+    pm, dc_gain, ugf = loopgain.margins(FREQUENCY, -gain)
+    assert pm == pytest.approx(-np.degrees(np.arctan(np.sqrt(9999))), abs=0.05)
+
+
+@pytest.mark.parametrize("start", [179.9, -179.9])
+def test_positive_feedback_phase_starts_at_minus_180(start):
+    phase = np.radians(start - np.linspace(0, 90, 50))
+    assert loopgain.unwrapped_phase(np.exp(1j * phase))[0] == pytest.approx(-180.1 if start > 0 else -179.9)
+
+
+def test_double_injection_combination():
+    voltage_run, current_run, expected = bilateral_runs(FREQUENCY)
+    _, gain = loopgain.loop_gain((FREQUENCY, voltage_run), (FREQUENCY, current_run))
+    np.testing.assert_allclose(gain, expected, rtol=1e-9)
+    voltage_only = -voltage_run["v(vout)"] / voltage_run["v(sense)"]
+    assert abs(voltage_only[0] / expected[0]) > 1.9
+
+
+@pytest.mark.parametrize("first_pm, second_pm", [(30.0, 60.0), (60.0, 30.0)])
+def test_worst_of_two_crossings(first_pm, second_pm):
+    x = np.log10(FREQUENCY)
+    magnitude = 30 - 10 * (x - 4) ** 2
+    x_first, x_second = 4 - np.sqrt(3), 4 + np.sqrt(3)
+    phase = (first_pm - 180) + (second_pm - first_pm) * (x - x_first) / (x_second - x_first)
+    gain = 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+
+    found = loopgain.crossings(FREQUENCY, gain)
+    assert len(found) == 2
+    pm, _, ugf = loopgain.margins(FREQUENCY, gain)
+    assert pm == pytest.approx(30.0, abs=0.1)
+    worst = x_first if first_pm < second_pm else x_second
+    assert ugf == pytest.approx(10 ** worst, rel=0.01)
+
+
+# INPUT FAULTS
+
+def test_synthetic_pair_through_cli(tmp_path):
+    write_pair(tmp_path)
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(50), abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    write_pair(tmp_path)
+    (tmp_path / loopgain.CURRENT_FILE).unlink()
+    assert_fails(run_cli(tmp_path), "cannot read")
+
+
+def test_missing_folder_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "shaper.loopgain"], cwd=ROOT,
+                            capture_output=True, text=True, env=environment, timeout=60)
+    assert_fails(result, "SIGNOFF_DIR")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda line: line.replace("e", "x", 1), "unparsable"),
+    (lambda line: line.rsplit(" ", 1)[0], "columns"),
+    (lambda line: line.replace(line.split()[3], "nan", 1), "not finite"),
+])
+def test_garbled_line_fails(tmp_path, damage, message):
+    write_pair(tmp_path)
+    path = tmp_path / loopgain.VOLTAGE_FILE
+    lines = path.read_text().splitlines()
+    lines[40] = damage(lines[40])
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_cli(tmp_path), message)
+
+
+def test_missing_header_fails(tmp_path):
+    write_pair(tmp_path)
+    path = tmp_path / loopgain.CURRENT_FILE
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    assert_fails(run_cli(tmp_path), "header")
+
+
+def test_different_grids_fail(tmp_path):
+    write_pair(tmp_path)
+    voltage_run, _, _ = bilateral_runs(FREQUENCY * 1.001)
+    write_run(tmp_path / loopgain.VOLTAGE_FILE, FREQUENCY * 1.001, voltage_run)
+    assert_fails(run_cli(tmp_path), "grids")
+
+
+def test_swapped_files_fail(tmp_path):
+    write_pair(tmp_path)
+    voltage, current = tmp_path / loopgain.VOLTAGE_FILE, tmp_path / loopgain.CURRENT_FILE
+    text = voltage.read_text()
+    voltage.write_text(current.read_text())
+    current.write_text(text)
+    assert_fails(run_cli(tmp_path), "probe voltage")
+
+
+def test_no_unity_crossing_fails(tmp_path):
+    write_pair(tmp_path, gm=1e-6)
+    assert_fails(run_cli(tmp_path), "never crosses unity")
