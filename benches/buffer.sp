@@ -8,7 +8,9 @@ xpd1 ibn ibn vin vin sg13_hv_pmos w=4u l=2u ng=1
 xpd2 ibn ibn vin vin sg13_hv_pmos w=4u l=2u ng=1
 ibn ibn 0 2u
 
-x1 vinb 0 va ibn gate buffer
+* The low-input pull-down is idle inside the regulation window: its gate is grounded.
+vdropout dropout 0 0
+x1 vinb 0 va ibn gate dropout buffer
 xp vin gate drain pass
 vdrain drain 0 1.8
 vva va 0 1

@@ -45,6 +45,8 @@ option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
 let span = @vsupply[dc] - 1.6
 set span = $&span
 dc vdrop 0 $span 1m
+* input, output and gate along the sweep, for the datasheet plot
+wrdata low_input.txt v(vin) v(vout) v(xldo.gate)
 let ibias_ua = i(vreplica)[0] * 1e6
 let vnom = v(vout)[0]
 set biasok = 0

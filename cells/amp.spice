@@ -1,4 +1,4 @@
-.subckt amp VIN VSS REF FB IBN VA
+.subckt amp VIN VSS REF FB IBN VA DROPOUT
 
 * IBN DIODE
 * 2 uA from the bias; every PMOS mirror of the core copies this unit at 1 uA
@@ -77,6 +77,28 @@ xcs17 shape mirror cap_cmim w=70u l=70u
 xcs18 shape mirror cap_cmim w=70u l=70u
 xcs19 shape mirror cap_cmim w=70u l=70u
 xcs20 shape mirror cap_cmim w=70u l=70u
+
+* LOW-INPUT ASSIST
+* Below about 2.2 V input the input pair has no headroom and VA drifts to the
+* mirror level. This NMOS pair works down to about 1.4 V input and reports, as a
+* current, that FB is more than about 25 mV below REFSLOW: the reference side's
+* current, copied into DROPOUT, exceeds the fixed two-thirds sink there, and the
+* excess runs into the DROPOUT diode. Inside the regulation window the sink wins,
+* DROPOUT rests within tens of mV of VSS and the buffer's copies carry nothing.
+* two sink units, 2 uA tail
+xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xatail2 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
+* moderate size, a few mV of mismatch against a threshold of about 25 mV on FB
+xaref arefd REFSLOW atail VSS sg13_hv_nmos w=4u l=2u
+xafb VIN FB atail VSS sg13_hv_nmos w=4u l=2u
+* unit PMOS diode and copy of the reference side's current
+xapd arefd arefd VIN VIN sg13_hv_pmos w=4u l=2u
+xapm DROPOUT arefd VIN VIN sg13_hv_pmos w=4u l=2u
+* 4/3 of a sink unit: trips where the reference side carries twice the FB side,
+* n Ut ln 2, 18 to 31 mV on FB from -40 to 125 C
+xasink DROPOUT nbias VSS VSS sg13_hv_nmos w=4u l=12u
+* rectifying diode, narrow and long so the buffer's wide copies gain about 200
+xadiode DROPOUT DROPOUT VSS VSS sg13_hv_nmos w=0.5u l=4u
 
 * WIRE LOADS
 cwva VA VSS 20f

@@ -1,4 +1,4 @@
-.subckt buffer VIN VSS VA IBN GATE
+.subckt buffer VIN VSS VA IBN GATE DROPOUT
 
 * BIAS
 * unit of the core's IBN diode, 1 uA
@@ -47,4 +47,12 @@ xi3p q p VIN VIN sg13_hv_pmos w=0.45u l=0.45u ng=1
 xi3n q p VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1
 * lifts 37 pF by 1 V in well under 1 us
 xm4 GATE q VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
+
+* LOW-INPUT PULL-DOWN
+* About 200 times the amplifier's DROPOUT diode: 26 uA, the pull-up's whole
+* current, is overcome at 0.13 uA of excess, a few mV past the trip.
+xpd GATE DROPOUT VSS VSS sg13_hv_nmos w=25u l=1u ng=4
+* Holds the fast pull-up off while the pull-down acts; the follower is cut off then
+* and would otherwise trip it. Five times the diode against its 0.25 uA source.
+xpinh p DROPOUT VSS VSS sg13_hv_nmos w=2.5u l=4u ng=1
 .ends buffer
