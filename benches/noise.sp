@@ -34,6 +34,7 @@ vreplica replicasense replicabottom 0
 .nodeset v(vout)=1.8
 .nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.xbuffer.hb)=0 v(xldo.xcore.xbuffer.hl)={vdd}
 .nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+.nodeset v(xldo.xcore.dropout)=0
 
 .control
 set num_threads=1
@@ -41,6 +42,11 @@ set num_threads=1
 * inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
 * solver from dropping those tiny conductances, which broke the AC operating points.
 option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+* ngspice keeps the .nodeset hints for the first operating point of a deck only,
+* and a later one (each AC run makes its own) can fail gmin and source stepping.
+* Its fallback is then a 4 ms start-up from rest at full supply, long enough for
+* the output and the soft start to settle; the default 10 us left VOUT near 0.1 V.
+optran 1 1 1 2u 4m 0
 op
 let ibias_ua = i(vreplica) * 1e6
 let vout_op = v(vout)
