@@ -79,12 +79,12 @@ xcs19 shape mirror cap_cmim w=70u l=70u
 xcs20 shape mirror cap_cmim w=70u l=70u
 
 * LOW-INPUT ASSIST
-* Below about 2.2 V input the input pair has no headroom and VA drifts to the
-* mirror level. This NMOS pair works down to about 1.4 V input and reports, as a
+* Near 1.8 V input the input pair runs out of headroom and VA drifts to the
+* mirror level. This NMOS pair still works at 1.6 V input and reports, as a
 * current, that FB is more than about 25 mV below REFSLOW: the reference side's
 * current, copied into DROPOUT, exceeds the fixed two-thirds sink there, and the
 * excess runs into the DROPOUT diode. Inside the regulation window the sink wins,
-* DROPOUT rests within tens of mV of VSS and the buffer's copies carry nothing.
+* DROPOUT rests below about 0.1 V and the buffer's copies carry nothing.
 * two sink units, 2 uA tail
 xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xatail2 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
