@@ -32,7 +32,7 @@ vreplica replicasense replicabottom 0
 * The output starts regulated, to avoid railed solutions,
 * and the hold and start-up logic starts in its running state.
 .nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.xbuffer.hb)=0 v(xldo.xcore.xbuffer.hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer.hl)={vdd}
 .nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
 .nodeset v(xldo.xcore.dropout)=0
 

@@ -1,4 +1,4 @@
-.subckt amp VIN VSS REF FB IBN VA DROPOUT
+.subckt amp VIN VSS REF FB IBN VA DROPOUT HOLD
 
 * IBN DIODE
 * 2 uA from the bias; every PMOS mirror of the core copies this unit at 1 uA
@@ -18,9 +18,16 @@ xinref fold2 REFSLOW tail2 tail2 sg13_hv_pmos w=20u l=1u
 * SOFT START
 * 10 MOhm and 10 pF filter the reference with a 0.1 ms time constant, so at a cold
 * start the output follows a slow reference and the inrush stays near 0.1 A
-xrsoft REF REFSLOW VSS rhigh w=0.5u l=100u b=36
+xrsoft REF REFSLOW VSS rhigh w=0.5u l=50u b=36
 xcsoft1 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft2 REFSLOW VSS cap_cmim w=58u l=58u
+xcsoft3 REFSLOW VSS cap_cmim w=58u l=58u
+xcsoft4 REFSLOW VSS cap_cmim w=58u l=58u
+xcsoft5 REFSLOW VSS cap_cmim w=58u l=58u
+xcsoft6 REFSLOW VSS cap_cmim w=58u l=58u
+* soft-start reset while the hold is asserted
+xssreset REFSLOW HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u
+
 
 * DEGENERATION
 * 300 kOhm of rppd between the sources sets Gm near 5 uS, so A_mid is a ratio of rppd
@@ -77,6 +84,16 @@ xcs17 shape mirror cap_cmim w=70u l=70u
 xcs18 shape mirror cap_cmim w=70u l=70u
 xcs19 shape mirror cap_cmim w=70u l=70u
 xcs20 shape mirror cap_cmim w=70u l=70u
+xcs21 shape mirror cap_cmim w=70u l=70u
+xcs22 shape mirror cap_cmim w=70u l=70u
+xcs23 shape mirror cap_cmim w=70u l=70u
+xcs24 shape mirror cap_cmim w=70u l=70u
+xcs25 shape mirror cap_cmim w=70u l=70u
+xcs26 shape mirror cap_cmim w=70u l=70u
+xcs27 shape mirror cap_cmim w=70u l=70u
+xcs28 shape mirror cap_cmim w=70u l=70u
+xcs29 shape mirror cap_cmim w=70u l=70u
+xcs30 shape mirror cap_cmim w=70u l=70u
 
 * LOW-INPUT ASSIST
 * Near 1.8 V input the input pair runs out of headroom and VA drifts to the
@@ -100,7 +117,4 @@ xasink DROPOUT nbias VSS VSS sg13_hv_nmos w=4u l=12u
 * rectifying diode, narrow and long so the buffer's wide copies gain about 200
 xadiode DROPOUT DROPOUT VSS VSS sg13_hv_nmos w=0.5u l=4u
 
-* WIRE LOADS
-cwva VA VSS 20f
-cwmir mirror VSS 0.6p
 .ends amp

@@ -1,4 +1,4 @@
-.subckt buffer VIN VSS VA IBN GATE DROPOUT
+.subckt buffer VIN VSS VA IBN GATE DROPOUT HOLD
 
 * BIAS
 * unit of the core's IBN diode, 1 uA
@@ -13,10 +13,8 @@ xns x nb VSS VSS sg13_hv_nmos w=16u l=4u ng=8
 xpu GATE IBN VIN VIN sg13_hv_pmos w=104u l=2u ng=26
 * weak inversion at 8 uA, Vsg 0.80 V at ss and -40 C; 20 um keeps VA under 50 fF
 xm1 x VA GATE GATE sg13_hv_pmos w=20u l=0.45u ng=4
-* Break point of the local loop for the loop-gain testbench. It is a short in the layout.
-vloop x xg 0
 * short and narrow, so the gate pole is set by the 37 pF pass gate alone
-xm2 GATE xg s2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
+xm2 GATE x s2 VSS sg13_hv_nmos w=4u l=0.45u ng=2
 * hold cut-off, wide enough to leave the shunt undegenerated
 xms s2 hl VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 * Diode load at 1/40 of the shunt W/L. It caps the local loop gain near 50 and damps the drain pole.
@@ -27,14 +25,14 @@ xmd x x VSS VSS sg13_hv_nmos w=0.45u l=2u ng=1
 xph h IBN VIN VIN sg13_hv_pmos w=8u l=2u ng=1
 * Always-on pull-down of 0.5 to 1.4 uA. The rhigh degeneration flattens its rise with VIN.
 xnh h VIN hs VSS sg13_hv_nmos w=0.45u l=20u ng=1
-xrh hs VSS VSS rhigh w=0.5u l=360u b=0
+xrh hs VSS VSS rhigh w=0.5u l=40u b=8
 
 * HOLD LOGIC
 * minimum inverters, long enough to keep the crossing current small
-xi1p hb h VIN VIN sg13_hv_pmos w=0.45u l=1u ng=1
-xi1n hb h VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
-xi2p hl hb VIN VIN sg13_hv_pmos w=0.45u l=1u ng=1
-xi2n hl hb VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+xi1p HOLD h VIN VIN sg13_hv_pmos w=0.45u l=1u ng=1
+xi1n HOLD h VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
+xi2p hl HOLD VIN VIN sg13_hv_pmos w=0.45u l=1u ng=1
+xi2n hl HOLD VSS VSS sg13_hv_nmos w=0.45u l=1u ng=1
 * carries the follower current while held, with a few mV drop
 xsw GATE hl VIN VIN sg13_hv_pmos w=10u l=0.45u ng=2
 
