@@ -1,4 +1,4 @@
-* buffer: follower gain, local loop margin and gate pole with the pass load
+* buffer: follower gain, local loop peaking and gate pole with the pass load
 
 vin vin 0 {vdd}
 vbuf vin vinb 0
@@ -10,13 +10,10 @@ ibn ibn 0 2u
 
 * The low-input pull-down is idle inside the regulation window: its gate is grounded.
 vdropout dropout 0 0
-x1 vinb 0 va ibn gate dropout buffer
+x1 vinb 0 va ibn gate dropout hold buffer
 xp vin gate drain pass
 vdrain drain 0 1.8
 vva va 0 1
-
-* Current half of the loop probe, at the shunt gate side of the break.
-iprobe 0 x1.xg dc 0 ac 0
 
 .options method=gear reltol=1e-4
 .control
@@ -30,12 +27,12 @@ meas dc va_light when ipass=0.1m cross=last
 set va_heavy_v = $&va_heavy
 set va_light_v = $&va_light
 
-set pm_worst = 360
+set peak_worst = -100
 set valid = 1
 foreach va_point $va_light_v $va_heavy_v
   alter vva dc = $va_point
   op
-  if v(x1.hl) < v(vin)/2
+  if v(hold) > v(vin)/2
     set valid = 0
   end
   let vsg_follower = v(gate) - v(va)
@@ -55,34 +52,12 @@ foreach va_point $va_light_v $va_heavy_v
   set cva_v = $&cva
   alter vva acmag = 0
 
-  * LOCAL LOOP, VOLTAGE AND CURRENT INJECTION
-  alter @v.x1.vloop[acmag] = 1
-  ac dec 40 1k 10g
-  set voltage_plot = $curplot
-  alter @v.x1.vloop[acmag] = 0
-  alter iprobe acmag = 1
-  ac dec 40 1k 10g
-  alter iprobe acmag = 0
-  let tv = -{$voltage_plot}.v(x1.x)/{$voltage_plot}.v(x1.xg)
-  let ti = -i(v.x1.vloop)/(i(v.x1.vloop)+1)
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_mag = mag(loop)
-  let loop_phase = 180/pi*cph(loop)
-
-  * worst margin over every unity crossing
-  let k = 1
-  let n = length(loop_mag)
-  while k < n
-    let above = loop_mag[k-1] - 1
-    let below = loop_mag[k] - 1
-    if above*below <= 0
-      let share = above/(above - below)
-      let pm = 180 + loop_phase[k-1] + (loop_phase[k] - loop_phase[k-1])*share
-      if pm < $pm_worst
-        set pm_worst = $&pm
-      end
-    end
-    let k = k + 1
+  * LOCAL LOOP
+  * The follower's local loop has no break point in the drawn core, so its
+  * damping is read from the peaking of the VA to GATE response.
+  let peaking = db(maximum(follow)/gain)
+  if peaking > $peak_worst
+    set peak_worst = $&peaking
   end
 end
 
@@ -91,7 +66,7 @@ if $valid = 0
 else
   echo "gain_b = $gain_v"
   echo "vsg_follower_v = $vsg_follower_v"
-  echo "local_pm_deg = $pm_worst"
+  echo "follow_peaking_db = $peak_worst"
   echo "gate_pole_hz = $f_gate_v"
   echo "va_cap_ff = $cva_v"
   echo "ibuf_ua = $ibuf_v"

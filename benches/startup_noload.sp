@@ -40,7 +40,6 @@ meas tran vout_100u find v(vout) at=100u
 meas tran vout_500u find v(vout) at=500u
 meas tran t_close when v(vout)=1.7 rise=1
 meas tran vout_peak max v(vout) from=t_close to=t_read
-echo "vout_peak_v = $&vout_peak"
 echo "vout_100us_v = $&vout_100u"
 echo "vout_500us_v = $&vout_500u"
 
@@ -51,6 +50,7 @@ else
     echo "not regulating: output peaked at $&vout_peak V after the loop closed, above 1.9 V"
   else
     echo "vout_v = $&vout_read"
+    echo "vout_peak_v = $&vout_peak"
     echo "ibias_ua = $&ibias_read"
   end
 end

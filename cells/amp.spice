@@ -16,8 +16,9 @@ xinfb fold1 FB tail1 tail1 sg13_hv_pmos w=20u l=1u
 xinref fold2 REFSLOW tail2 tail2 sg13_hv_pmos w=20u l=1u
 
 * SOFT START
-* 10 MOhm and 10 pF filter the reference with a 0.1 ms time constant, so at a cold
-* start the output follows a slow reference and the inrush stays near 0.1 A
+* 5 MOhm and 60 pF filter the reference with a 0.3 ms time constant, so at a cold
+* start the output follows a slow reference; the large capacitor keeps its kT/C
+* noise near 8 uV
 xrsoft REF REFSLOW VSS rhigh w=0.5u l=50u b=36
 xcsoft1 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft2 REFSLOW VSS cap_cmim w=58u l=58u
@@ -25,9 +26,10 @@ xcsoft3 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft4 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft5 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft6 REFSLOW VSS cap_cmim w=58u l=58u
-* soft-start reset while the hold is asserted
+* Empties the filter while the hold is asserted, so a restart after an input
+* dip, or with the reference up first, starts from a soft reference again.
+* The hold lasts about 1 us; this switch empties 60 pF in well under that.
 xssreset REFSLOW HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u
-
 
 * DEGENERATION
 * 300 kOhm of rppd between the sources sets Gm near 5 uS, so A_mid is a ratio of rppd
@@ -56,12 +58,16 @@ xcasc1 mirror ncasc fold1 VSS sg13_hv_nmos w=4u l=1u
 xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 
 * MIRROR LOAD
-* long channel for output resistance and low gm, as for the sinks
-xmir1 mirror mirror VIN VIN sg13_hv_pmos w=4u l=16u
-xmir2 VA mirror VIN VIN sg13_hv_pmos w=4u l=16u
+* Long channel for output resistance. The width lifts the diode node about
+* 0.25 V toward VA, so the shaping capacitor starts a cold start nearer its
+* no-load charge and the no-load start-up overshoot stays inside 2%. The
+* gm rises with the width but so does the area, and the offset is unchanged.
+xmir1 mirror mirror VIN VIN sg13_hv_pmos w=16u l=16u
+xmir2 VA mirror VIN VIN sg13_hv_pmos w=16u l=16u
 
 * SHAPING PAIR
-* R about 4 MOhm sets A_mid = Gm R / 2 near 10; C puts Zx near 0.27 kHz
+* R about 4 MOhm sets A_mid = Gm R / 2 near 10; 30 units (about 220 pF) put Zx
+* near 0.18 kHz, below the no-load crossover of about 0.25 kHz
 * bottom plates on the mirror diode, where the node is low impedance
 xrs VA shape VSS rppd w=0.5u l=96u b=79
 xcs shape mirror cap_cmim w=70u l=70u
@@ -98,21 +104,26 @@ xcs30 shape mirror cap_cmim w=70u l=70u
 * LOW-INPUT ASSIST
 * Near 1.8 V input the input pair runs out of headroom and VA drifts to the
 * mirror level. This NMOS pair still works at 1.6 V input and reports, as a
-* current, that FB is more than about 25 mV below REFSLOW: the reference side's
-* current, copied into DROPOUT, exceeds the fixed two-thirds sink there, and the
-* excess runs into the DROPOUT diode. Inside the regulation window the sink wins,
-* DROPOUT rests below about 0.1 V and the buffer's copies carry nothing.
+* current, that FB is below REFSLOW: once the reference side's current, copied
+* into DROPOUT, exceeds the fixed two-thirds sink, the excess runs into the
+* DROPOUT diode. Inside the regulation window the sink wins, DROPOUT rests below
+* about 0.1 V and the buffer's copies carry nothing.
+* At 50 mA the pull-down overcomes the 26 uA pull-up only near 65 mV on FB, so
+* between about 1.83 and 1.72 V input at ss_cold this pair regulates the output
+* near 1.70 V through its own loop. That loop has 7.6 deg of margin at 1.8 V
+* input with no ESR and 25 deg at 1.75 V; the slow ramp through dropout shows
+* no ringing.
 * two sink units, 2 uA tail
 xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xatail2 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
-* moderate size, a few mV of mismatch against a threshold of about 25 mV on FB
+* moderate size, a few mV of mismatch against the 18 to 31 mV onset on FB
 xaref arefd REFSLOW atail VSS sg13_hv_nmos w=4u l=2u
 xafb VIN FB atail VSS sg13_hv_nmos w=4u l=2u
 * unit PMOS diode and copy of the reference side's current
 xapd arefd arefd VIN VIN sg13_hv_pmos w=4u l=2u
 xapm DROPOUT arefd VIN VIN sg13_hv_pmos w=4u l=2u
-* 4/3 of a sink unit: trips where the reference side carries twice the FB side,
-* n Ut ln 2, 18 to 31 mV on FB from -40 to 125 C
+* 4/3 of a sink unit: conducts once the reference side carries twice the FB
+* side, n Ut ln 2, 18 to 31 mV on FB from -40 to 125 C
 xasink DROPOUT nbias VSS VSS sg13_hv_nmos w=4u l=12u
 * rectifying diode, narrow and long so the buffer's wide copies gain about 200
 xadiode DROPOUT DROPOUT VSS VSS sg13_hv_nmos w=0.5u l=4u

@@ -47,8 +47,8 @@ xi3n q p VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1
 xm4 GATE q VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 
 * LOW-INPUT PULL-DOWN
-* About 200 times the amplifier's DROPOUT diode: 26 uA, the pull-up's whole
-* current, is overcome at 0.13 uA of excess, a few mV past the trip.
+* About 200 times the amplifier's DROPOUT diode, so 0.13 uA of excess in the
+* detector overcomes the pull-up's whole 26 uA
 xpd GATE DROPOUT VSS VSS sg13_hv_nmos w=25u l=1u ng=4
 * Holds the fast pull-up off while the pull-down acts; the follower is cut off then
 * and would otherwise trip it. Five times the diode against its 0.25 uA source.
