@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical check test signoff review plots clean
+.PHONY: all typical check test signoff review plots crossings clean
 
 all: typical
 
@@ -54,3 +54,8 @@ plots: $(VENV)/installed
 
 clean:
 	rm -rf build
+
+# CROSSINGS OF THE RANGES
+crossings: $(VENV)/installed
+	@mkdir -p build/crossings
+	$(PYTHON) scripts/crossings.py | tee build/crossings/results.txt
