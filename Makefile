@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical check test signoff review plots clean
+.PHONY: all typical check test signoff review plots layout clean
 
 all: typical
 
@@ -47,6 +47,10 @@ review: $(VENV)/installed
 	  $(SIGNOFF) sim $(CONFIG) buffer --corner $$corner > build/review/buffer.$$corner.log 2>&1; grep '^buffer' build/review/buffer.$$corner.log; \
 	  $(SIGNOFF) sim $(CONFIG) bias --corner $$corner > build/review/bias.$$corner.log 2>&1; grep '^bias' build/review/bias.$$corner.log; \
 	done
+
+# LAYOUT
+layout: $(VENV)/installed
+	$(PYTHON) layout/core.py
 
 # DATASHEET PLOTS
 plots: $(VENV)/installed

@@ -1,0 +1,320 @@
+import math
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
+
+# DEVICES
+# name, w, l, ng, drain, gate, source (um); PMOS sources are their wells
+SINKS = [
+    ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
+    ("xsink1a", 3, 12, 1, "fold1", "nbias", "VSS"),
+    ("xsink2a", 3, 12, 1, "fold2", "nbias", "VSS"),
+    ("xsink2b", 3, 12, 1, "fold2", "nbias", "VSS"),
+    ("xsink1b", 3, 12, 1, "fold1", "nbias", "VSS"),
+    ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
+    ("xnbias", 3, 12, 1, "nbias", "nbias", "VSS"),
+    ("xatail1", 3, 12, 1, "atail", "nbias", "VSS"),
+    ("xatail2", 3, 12, 1, "atail", "nbias", "VSS"),
+    ("xasink", 4, 12, 1, "DROPOUT", "nbias", "VSS"),
+]
+CASCODES = [
+    ("dummy", 2, 1, 1, "VSS", "VSS", "VSS"),
+    ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
+    ("xcasc2", 2, 1, 1, "VA", "ncasc", "fold2"),
+    ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
+    ("xcasc2", 2, 1, 1, "VA", "ncasc", "fold2"),
+    ("dummy", 2, 1, 1, "VSS", "VSS", "VSS"),
+    ("xncasc", 0.5, 8, 1, "ncasc", "ncasc", "VSS"),
+    ("xadiode", 0.5, 4, 1, "DROPOUT", "DROPOUT", "VSS"),
+    ("xaref", 4, 2, 1, "arefd", "REFSLOW", "atail"),
+    ("xafb", 4, 2, 1, "VIN", "FB", "atail"),
+    ("xssreset", 2, 0.45, 1, "REFSLOW", "HOLD", "VSS"),
+]
+BUFFER_NMOS = [
+    ("xnb", 2, 4, 1, "nb", "nb", "VSS"),
+    ("xns", 16, 4, 8, "x", "nb", "VSS"),
+    ("xmd", 0.45, 2, 1, "x", "x", "VSS"),
+    ("xm2", 4, 0.45, 2, "GATE", "x", "s2"),
+    ("xms", 8, 0.45, 2, "s2", "hl", "VSS"),
+    ("xnh", 0.45, 20, 1, "h", "VIN", "hs"),
+    ("xi1n", 0.45, 1, 1, "HOLD", "h", "VSS"),
+    ("xi2n", 0.45, 1, 1, "hl", "HOLD", "VSS"),
+    ("xn3", 0.45, 0.45, 1, "p", "x", "VSS"),
+    ("xi3n", 0.45, 0.45, 1, "q", "p", "VSS"),
+    ("xpd", 25, 1, 4, "GATE", "DROPOUT", "VSS"),
+    ("xpinh", 2.5, 4, 1, "p", "DROPOUT", "VSS"),
+]
+# own wells: the input pair in common centroid, and the follower on GATE
+INPUT_PAIR = [
+    ("xinfb", 10, 1, 2, "fold1", "FB", "tail1"),
+    ("xinref", 10, 1, 2, "fold2", "REFSLOW", "tail2"),
+    ("xinref", 10, 1, 2, "fold2", "REFSLOW", "tail2"),
+    ("xinfb", 10, 1, 2, "fold1", "FB", "tail1"),
+    ("xm1", 20, 0.45, 4, "x", "VA", "GATE"),
+]
+MIRROR = [
+    ("dummy", 2, 16, 1, "VIN", "VIN", "VIN"),
+    ("xmir1", 2, 16, 1, "mirror", "mirror", "VIN"),
+    ("xmir2", 2, 16, 1, "VA", "mirror", "VIN"),
+    ("xmir1", 2, 16, 1, "mirror", "mirror", "VIN"),
+    ("xmir2", 2, 16, 1, "VA", "mirror", "VIN"),
+    ("dummy", 2, 16, 1, "VIN", "VIN", "VIN"),
+]
+UNITS = [
+    ("xibn1", 4, 2, 1, "IBN", "IBN", "VIN"),
+    ("xibn2", 4, 2, 1, "IBN", "IBN", "VIN"),
+    ("xtail1", 4, 2, 1, "tail1", "IBN", "VIN"),
+    ("xtail2", 4, 2, 1, "tail2", "IBN", "VIN"),
+    ("xpbn", 4, 2, 1, "nbias", "IBN", "VIN"),
+    ("xpbc", 4, 2, 1, "ncasc", "IBN", "VIN"),
+    ("xapd", 4, 2, 1, "arefd", "arefd", "VIN"),
+    ("xapm", 4, 2, 1, "DROPOUT", "arefd", "VIN"),
+    ("xpb", 4, 2, 1, "nb", "IBN", "VIN"),
+    ("xph", 8, 2, 1, "h", "IBN", "VIN"),
+    ("xp3", 4, 8, 1, "p", "IBN", "VIN"),
+    ("xpu", 104, 2, 26, "GATE", "IBN", "VIN"),
+    ("xm4", 4, 0.45, 1, "GATE", "q", "VIN"),
+    ("xsw", 10, 0.45, 2, "GATE", "hl", "VIN"),
+    ("xi1p", 0.45, 1, 1, "HOLD", "h", "VIN"),
+    ("xi2p", 0.45, 1, 1, "hl", "HOLD", "VIN"),
+    ("xi3p", 0.45, 0.45, 1, "q", "p", "VIN"),
+]
+# name, kind, w, l, b, first pin, second pin
+RESISTORS = [
+    ("xrdeg", "rppd", 0.5, 57, 9, "tail1", "tail2"),
+    ("xrh", "rhigh", 0.5, 40, 8, "hs", "VSS"),
+    ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW"),
+    ("xrs", "rppd", 0.5, 96, 79, "VA", "shape"),
+]
+SHAPING_UNITS = 30  # xcs1..xcs30, 70 um each
+SHAPING_COLUMNS = 6
+SOFT_UNITS = 6  # xcsoft1..xcsoft6, 58 um each
+
+# CHANNEL TRACKS
+NETS = ["VSS", "VIN", "VREF", "FB", "IBN", "GATE", "REFSLOW", "tail1", "tail2", "fold1", "fold2",
+        "nbias", "ncasc", "mirror", "VA", "shape", "atail", "arefd", "DROPOUT", "HOLD",
+        "nb", "x", "s2", "h", "hs", "hl", "p", "q"]
+PORTS = ["VIN", "VSS", "VREF", "FB", "IBN", "GATE"]
+PITCH = 0.8
+WIRE = 0.3
+PAD = 0.4
+
+# FLOORPLAN
+DEPTH = 10.0  # from active top to the tap strip, past the widest finger (8 um)
+GAP = 1.2
+WELL_GAP = 4.0
+CHANNEL = 2.0 + len(NETS) * PITCH + 1.0
+ROW_P = CHANNEL + 2.0
+CAP_GAP = 6.0
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("core")
+LAYERS = {name: layout.layer(*number) for name, number in {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1.pin": (8, 2), "Metal3.text": (30, 25)}.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def rect(layer, x1, y1, x2, y2, trans=db.DCplxTrans()):
+    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(LAYERS[layer]).insert(box.transformed(trans))
+
+
+def place(name, params, trans):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell
+
+
+def bounds(cell):
+    return cell.dbbox()
+
+
+def pins(cell, trans):
+    found = cell.begin_shapes_rec(LAYERS["Metal1.pin"])
+    centres = []
+    while not found.at_end():
+        centres.append(found.shape().dbbox().transformed(found.dtrans()).center())
+        found.next()
+    return [trans * point for point in centres]
+
+
+def via(x, y, lower, upper):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        rect(metal, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    for cut in CUTS[first:last]:
+        rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def tap(kind, x1, x2, y):
+    length = round(x2 - x1, 2)
+    place(kind, {"w": "1u", "l": f"{length}u"}, db.DCplxTrans(1, 90, False, db.DVector(x2, y)))
+
+
+# ROUTING TABLE
+ends = {net: [] for net in NETS}  # x of every vertical that lands on a track
+track = {net: 2.0 + index * PITCH for index, net in enumerate(NETS)}
+
+
+def nmos_rise(point, net):
+    via(point.x, point.y, "Metal1", "Metal2")
+    rect("Metal2", point.x - WIRE / 2, point.y, point.x + WIRE / 2, track[net])
+    via(point.x, track[net], "Metal2", "Metal3")
+    ends[net].append(point.x)
+
+
+def pmos_drop(point, net):
+    via(point.x, point.y, "Metal1", "Metal4")
+    rect("Metal4", point.x - WIRE / 2, point.y, point.x + WIRE / 2, track[net])
+    via(point.x, track[net], "Metal3", "Metal4")
+    ends[net].append(point.x)
+
+
+# TRANSISTORS
+def transistor(kind, w, l, ng, drain, gate, source, x, well):
+    """One PCell with its gate strap, drawn with the gate towards the channel."""
+    finger = w / ng
+    pitch = l + 0.38
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+    left = x + 1.0
+    if kind == "nmosHV":
+        trans = db.DCplxTrans(1, 0, False, db.DVector(left, -finger))
+        rise = nmos_rise
+    else:
+        trans = db.DCplxTrans(1, 0, True, db.DVector(left, ROW_P + finger))
+        rise = pmos_drop
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    # gate strap
+    last = 0.34 + (ng - 1) * pitch + l
+    rect("GatPoly", -0.7, finger + 0.18, last, finger + 0.48, trans)
+    rect("Cont", -0.63, finger + 0.25, -0.47, finger + 0.41, trans)
+    rise(trans * db.DPoint(-0.55, finger + 0.33), gate)
+
+    # source and drain columns
+    strip = finger - DEPTH
+    for column in range(ng + 1):
+        centre = 0.15 + column * pitch
+        net = source if column % 2 == 0 else drain
+        if net == well:
+            rect("Metal1", centre - 0.15, 0.0, centre + 0.15, strip - 0.5, trans)
+        if net != well or (column == 0 and well not in ("VSS", "VIN")):
+            rise(trans * db.DPoint(centre, max(finger - 0.2, finger / 2)), net)
+
+    if well not in ("VSS", "VIN"):
+        right = bounds(cell).right
+        tap_box = db.DBox(-1.0, strip - 1.0, right, strip).transformed(trans)
+        tap("ntap1", tap_box.left, tap_box.right, tap_box.bottom)
+        rect("NWell", -1.2, strip - 1.4, right, finger + 0.62, trans)
+        return x + 1.0 + right + WELL_GAP
+    return x + 1.0 + bounds(cell).right + GAP
+
+
+def row(kind, devices, x, well=None):
+    for name, w, l, ng, drain, gate, source in devices:
+        x = transistor(kind, w, l, ng, drain, gate, source, x, well or source)
+    return x
+
+
+# NMOS ROW
+x = 2.0
+nmos_start = x
+x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS, x, well="VSS")
+nmos_end = x
+tap("ptap1", nmos_start - 1.0, nmos_end, -DEPTH - 1.0)
+rect("Metal2", nmos_start - 0.5 - WIRE / 2, -DEPTH - 0.5, nmos_start - 0.5 + WIRE / 2, track["VSS"])
+via(nmos_start - 0.5, -DEPTH - 0.5, "Metal1", "Metal2")
+via(nmos_start - 0.5, track["VSS"], "Metal2", "Metal3")
+ends["VSS"].append(nmos_start - 0.5)
+rect("ThickGateOx", nmos_start - 0.5, -DEPTH + 1.0, nmos_end, 1.0)
+
+# RESISTORS
+x += 2.0
+for name, kind, w, l, b, first, second in RESISTORS:
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
+    box = bounds(cell)
+    if b % 2:
+        trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
+    else:
+        trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
+        nmos_rise(point, net)
+    x += box.width() + 3.0
+resistor_end = x
+
+# PMOS ROW
+x = 2.0
+x = row("pmosHV", INPUT_PAIR, x)
+vin_start = x
+x = row("pmosHV", MIRROR + UNITS, x, well="VIN")
+vin_end = x
+tap("ntap1", vin_start - 1.0, vin_end, ROW_P + DEPTH)
+rect("NWell", vin_start - 1.2, ROW_P - 1.0, vin_end + 0.24, ROW_P + DEPTH + 1.24)
+pmos_drop(db.DPoint(vin_end - 0.5, ROW_P + DEPTH + 0.5), "VIN")
+rect("ThickGateOx", 1.0, ROW_P - 1.0, vin_end, ROW_P + DEPTH - 1.0)
+
+# CAPACITORS
+cap_bottom = ROW_P + DEPTH + CAP_GAP
+soft_pitch = 58 + 1.7  # the 58 um unit's TopMetal1 reaches almost to its MIM edge
+for index in range(SOFT_UNITS):
+    place("cmim", {"w": "58u", "l": "58u"}, db.DCplxTrans(db.DVector(2.0 + index * soft_pitch, cap_bottom)))
+    if index:
+        edge = 2.0 + index * soft_pitch
+        rect("TopMetal1", edge - 2.7, cap_bottom + 24, edge + 1.0, cap_bottom + 34)
+soft_right = 2.0 + SOFT_UNITS * soft_pitch - 1.7
+rect("Metal5", 1.4, cap_bottom - 0.6, soft_right + 0.6, cap_bottom + 58.6)
+
+shaping_bottom = cap_bottom + soft_pitch + CAP_GAP
+shaping_pitch = 70 + 1.2
+rows = math.ceil(SHAPING_UNITS / SHAPING_COLUMNS)
+for index in range(SHAPING_UNITS):
+    column, line = index % SHAPING_COLUMNS, index // SHAPING_COLUMNS
+    place("cmim", {"w": "70u", "l": "70u"},
+          db.DCplxTrans(db.DVector(2.0 + column * shaping_pitch, shaping_bottom + line * shaping_pitch)))
+    left, bottom = 2.0 + column * shaping_pitch, shaping_bottom + line * shaping_pitch
+    if column:
+        rect("TopMetal1", left - 2.2, bottom + 30, left + 1.0, bottom + 40)
+    if line:
+        rect("TopMetal1", left + 30, bottom - 2.2, left + 40, bottom + 1.0)
+shaping_right = 2.0 + SHAPING_COLUMNS * shaping_pitch - 1.2
+
+# SPINE
+# M4 risers at the right edge carry the four capacitor nets up from the channel
+spine = max(nmos_end, resistor_end, vin_end, soft_right, shaping_right) + 4.0
+plates = [("VSS", "Metal5", cap_bottom + 29, soft_right), ("REFSLOW", "TopMetal1", cap_bottom + 29, soft_right),
+          ("mirror", "Metal5", shaping_bottom + 35, shaping_right), ("shape", "TopMetal1", shaping_bottom + 35, shaping_right)]
+for index, (net, metal, height, edge) in enumerate(plates):
+    height += 6.0 * index
+    spine_x = spine + 3.0 * index
+    via(spine_x, track[net], "Metal3", "Metal4")
+    ends[net].append(spine_x)
+    rect("Metal4", spine_x - 1.0, track[net], spine_x + 1.0, height)
+    if metal == "Metal5":
+        stack = {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 3, "vn_rows": 3}
+        rect("Metal5", edge, height - 1.0, spine_x, height + 1.0)
+    else:
+        stack = {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 3, "vn_rows": 3,
+                 "vt1_columns": 2, "vt1_rows": 2}
+        rect("TopMetal1", edge - 1.0, height - 1.0, spine_x, height + 1.0)
+    place("via_stack", stack, db.DCplxTrans(db.DVector(spine_x, height)))
+
+# TRACKS AND PORTS
+for net, xs in ends.items():
+    rect("Metal3", min(xs) - PAD / 2, track[net] - PAD / 2, max(xs) + PAD / 2, track[net] + PAD / 2)
+    if net in PORTS:
+        top.shapes(LAYERS["Metal3.text"]).insert(db.DText(net, db.DTrans(min(xs), track[net])))
+
+os.makedirs("build/layout", exist_ok=True)
+layout.write("build/layout/core.gds")
