@@ -53,8 +53,9 @@ layout: $(VENV)/installed
 	$(PYTHON) layout/core.py
 
 # DATASHEET PLOTS
-plots: $(VENV)/installed
+plots: layout
 	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -136,10 +135,6 @@ def place(name, params, trans):
     return cell
 
 
-def bounds(cell):
-    return cell.dbbox()
-
-
 def pins(cell, trans):
     found = cell.begin_shapes_rec(LAYERS["Metal1.pin"])
     centres = []
@@ -182,7 +177,7 @@ def pmos_drop(point, net):
 
 
 # TRANSISTORS
-def transistor(kind, w, l, ng, drain, gate, source, x, well):
+def transistor(kind, w, l, ng, drain, gate, source, x, tie):
     """One PCell with its gate strap, drawn with the gate towards the channel."""
     finger = w / ng
     pitch = l + 0.38
@@ -207,30 +202,30 @@ def transistor(kind, w, l, ng, drain, gate, source, x, well):
     for column in range(ng + 1):
         centre = 0.15 + column * pitch
         net = source if column % 2 == 0 else drain
-        if net == well:
+        if net == tie:
             rect("Metal1", centre - 0.15, 0.0, centre + 0.15, strip - 0.5, trans)
-        if net != well or (column == 0 and well not in ("VSS", "VIN")):
+        if net != tie or (column == 0 and tie not in ("VSS", "VIN")):
             rise(trans * db.DPoint(centre, max(finger - 0.2, finger / 2)), net)
 
-    if well not in ("VSS", "VIN"):
-        right = bounds(cell).right
+    if tie not in ("VSS", "VIN"):
+        right = cell.dbbox().right
         tap_box = db.DBox(-1.0, strip - 1.0, right, strip).transformed(trans)
         tap("ntap1", tap_box.left, tap_box.right, tap_box.bottom)
         rect("NWell", -1.2, strip - 1.4, right, finger + 0.62, trans)
         return x + 1.0 + right + WELL_GAP
-    return x + 1.0 + bounds(cell).right + GAP
+    return x + 1.0 + cell.dbbox().right + GAP
 
 
-def row(kind, devices, x, well=None):
+def row(kind, devices, x, tie=None):
     for name, w, l, ng, drain, gate, source in devices:
-        x = transistor(kind, w, l, ng, drain, gate, source, x, well or source)
+        x = transistor(kind, w, l, ng, drain, gate, source, x, tie or source)
     return x
 
 
 # NMOS ROW
 x = 2.0
 nmos_start = x
-x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS, x, well="VSS")
+x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS, x, tie="VSS")
 nmos_end = x
 tap("ptap1", nmos_start - 1.0, nmos_end, -DEPTH - 1.0)
 rect("Metal2", nmos_start - 0.5 - WIRE / 2, -DEPTH - 0.5, nmos_start - 0.5 + WIRE / 2, track["VSS"])
@@ -243,7 +238,7 @@ rect("ThickGateOx", nmos_start - 0.5, -DEPTH + 1.0, nmos_end, 1.0)
 x += 2.0
 for name, kind, w, l, b, first, second in RESISTORS:
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
-    box = bounds(cell)
+    box = cell.dbbox()
     if b % 2:
         trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
     else:
@@ -258,7 +253,7 @@ resistor_end = x
 x = 2.0
 x = row("pmosHV", INPUT_PAIR, x)
 vin_start = x
-x = row("pmosHV", MIRROR + UNITS, x, well="VIN")
+x = row("pmosHV", MIRROR + UNITS, x, tie="VIN")
 vin_end = x
 tap("ntap1", vin_start - 1.0, vin_end, ROW_P + DEPTH)
 rect("NWell", vin_start - 1.2, ROW_P - 1.0, vin_end + 0.24, ROW_P + DEPTH + 1.24)
@@ -278,7 +273,6 @@ rect("Metal5", 1.4, cap_bottom - 0.6, soft_right + 0.6, cap_bottom + 58.6)
 
 shaping_bottom = cap_bottom + soft_pitch + CAP_GAP
 shaping_pitch = 70 + 1.2
-rows = math.ceil(SHAPING_UNITS / SHAPING_COLUMNS)
 for index in range(SHAPING_UNITS):
     column, line = index % SHAPING_COLUMNS, index // SHAPING_COLUMNS
     place("cmim", {"w": "70u", "l": "70u"},

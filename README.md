@@ -62,12 +62,13 @@ make             # the typical-corner table of every row, from signoff sim
 make check       # the Python tests and the whole sign-off run
 ```
 
-Both install numpy, scipy, matplotlib and pytest from requirements.txt into build/venv first. `make check` runs the Python tests and `signoff run signoff/ldo.toml`, whole, and is what CI runs (.ci/run). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is in `signoff/pending`, which `make check` prints first. Other targets:
+Both install numpy, scipy, matplotlib, pytest and klayout from requirements.txt into build/venv first. `make check` runs the Python tests and `signoff run signoff/ldo.toml`, whole, and is what CI runs (.ci/run). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is in `signoff/pending`, which `make check` prints first. Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make review` | the open-loop, buffer and bias benches at the three corners, for the design review |
-| `make plots` | doc/loop_gain.png, doc/load_regulation.png and doc/low_input.png, from scripts/plot_curves.py |
+| `make layout` | build/layout/core.gds, the drawn core, from layout/core.py |
+| `make plots` | doc/loop_gain.png, doc/load_regulation.png and doc/low_input.png, from scripts/plot_curves.py, and doc/core_layout.png from layout/plot.py |
 | `make test` | the Python tests alone |
 
 One bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner tt`, and a single grid point with `--at name=value` for each parameter.
@@ -78,7 +79,8 @@ One bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner t
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: ldo, core, amp, buffer, bias, pass, divider |
 | benches/ | plain ngspice testbenches, one a figure group |
+| layout/ | the klayout.db script that draws the core from the kit's PCells, and its plot |
 | shaper/ | the loop-gain arithmetic of Tian's method, run after the stability bench |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the configurations (ldo.toml for the regulator, core.toml for the drawn core), the copies of the locked limits, and the pending list |
 | tests/ | Python tests, their decks under tests/cases, planted faults under tests/faults |
 | doc/ | datasheet, design review, failure log, plots |
