@@ -8,7 +8,8 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
 
 # DEVICES
-# name, w, l, ng, drain, gate, source (um); PMOS sources are their wells
+# name, w, l (um), ng, drain, gate, source
+# Every PMOS well is tied to its source.
 SINKS = [
     ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
     ("xsink1a", 3, 12, 1, "fold1", "nbias", "VSS"),
@@ -48,7 +49,7 @@ BUFFER_NMOS = [
     ("xpd", 25, 1, 4, "GATE", "DROPOUT", "VSS"),
     ("xpinh", 2.5, 4, 1, "p", "DROPOUT", "VSS"),
 ]
-# own wells: the input pair in common centroid, and the follower on GATE
+# in wells of their own, the input pair in common centroid and the follower on GATE
 INPUT_PAIR = [
     ("xinfb", 10, 1, 2, "fold1", "FB", "tail1"),
     ("xinref", 10, 1, 2, "fold2", "REFSLOW", "tail2"),
@@ -108,7 +109,7 @@ DEPTH = 10.0  # from active top to the tap strip, past the widest finger (8 um)
 GAP = 1.2
 WELL_GAP = 4.0
 CHANNEL = 2.0 + len(NETS) * PITCH + 1.0
-ROW_P = CHANNEL + 2.0
+PMOS_ROW = CHANNEL + 2.0
 CAP_GAP = 6.0
 
 layout = db.Layout()
@@ -187,7 +188,7 @@ def transistor(kind, w, l, ng, drain, gate, source, x, tie):
         trans = db.DCplxTrans(1, 0, False, db.DVector(left, -finger))
         rise = nmos_rise
     else:
-        trans = db.DCplxTrans(1, 0, True, db.DVector(left, ROW_P + finger))
+        trans = db.DCplxTrans(1, 0, True, db.DVector(left, PMOS_ROW + finger))
         rise = pmos_drop
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
@@ -255,13 +256,13 @@ x = row("pmosHV", INPUT_PAIR, x)
 vin_start = x
 x = row("pmosHV", MIRROR + UNITS, x, tie="VIN")
 vin_end = x
-tap("ntap1", vin_start - 1.0, vin_end, ROW_P + DEPTH)
-rect("NWell", vin_start - 1.2, ROW_P - 1.0, vin_end + 0.24, ROW_P + DEPTH + 1.24)
-pmos_drop(db.DPoint(vin_end - 0.5, ROW_P + DEPTH + 0.5), "VIN")
-rect("ThickGateOx", 1.0, ROW_P - 1.0, vin_end, ROW_P + DEPTH - 1.0)
+tap("ntap1", vin_start - 1.0, vin_end, PMOS_ROW + DEPTH)
+rect("NWell", vin_start - 1.2, PMOS_ROW - 1.0, vin_end + 0.24, PMOS_ROW + DEPTH + 1.24)
+pmos_drop(db.DPoint(vin_end - 0.5, PMOS_ROW + DEPTH + 0.5), "VIN")
+rect("ThickGateOx", 1.0, PMOS_ROW - 1.0, vin_end, PMOS_ROW + DEPTH - 1.0)
 
 # CAPACITORS
-cap_bottom = ROW_P + DEPTH + CAP_GAP
+cap_bottom = PMOS_ROW + DEPTH + CAP_GAP
 soft_pitch = 58 + 1.7  # the 58 um unit's TopMetal1 reaches almost to its MIM edge
 for index in range(SOFT_UNITS):
     place("cmim", {"w": "58u", "l": "58u"}, db.DCplxTrans(db.DVector(2.0 + index * soft_pitch, cap_bottom)))
