@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical check test signoff review plots crossings clean
+.PHONY: all typical check test signoff review plots layout crossings clean
 
 all: typical
 
@@ -16,7 +16,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TYPICAL CORNER
-typical: $(VENV)/installed
+typical: layout
 	@mkdir -p build
 	@rm -f build/typical.md
 	@for bench in $(ROW_BENCHES); do \
@@ -31,13 +31,14 @@ check: test signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: $(VENV)/installed
+signoff: layout
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # DESIGN-REVIEW RUNS
-review: $(VENV)/installed
+review: layout
 	@mkdir -p build/review
 	@for corner in tt ss_cold ff_hot; do \
 	  for load in 1e-4 5e-2; do \
@@ -48,9 +49,14 @@ review: $(VENV)/installed
 	  $(SIGNOFF) sim $(CONFIG) bias --corner $$corner > build/review/bias.$$corner.log 2>&1; grep '^bias' build/review/bias.$$corner.log; \
 	done
 
+# LAYOUT
+layout: $(VENV)/installed
+	$(PYTHON) layout/core.py
+
 # DATASHEET PLOTS
-plots: $(VENV)/installed
+plots: layout
 	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build
