@@ -1,4 +1,6 @@
 * buffer: follower gain, local loop peaking and gate pole with the pass load
+* The buffer alone, from its schematic; the regulator benches hold the drawn core.
+.include $ROOT/cells/buffer.spice
 
 vin vin 0 {vdd}
 vbuf vin vinb 0

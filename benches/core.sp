@@ -1,5 +1,4 @@
 * Core DC gain from FB to GATE, loaded by the pass device at the regulating point
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/pass.spice
 .include $ROOT/cells/divider.spice

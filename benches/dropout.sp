@@ -1,6 +1,5 @@
 * LDO dropout at 50 mA, input swept down to 1.6 V
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 * The series source lowers the pin from {vdd} down to 1.6 V.
@@ -32,8 +31,8 @@ vreplica replicasense replicabottom 0
 * The output starts regulated, to avoid railed solutions,
 * and the hold and start-up logic starts in its running state.
 .nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer.hl)={vdd}
-.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+.nodeset v(xldo.xcore.xbuffer_h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer_hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer_p)=0 v(xldo.xcore.xbuffer_q)={vdd} v(xldo.xbias.sense)=0
 .nodeset v(xldo.xcore.dropout)=0
 
 .control

@@ -1,6 +1,5 @@
 * LDO at 50 mA with the input swept slowly through dropout and back
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 * A 12 ms cosine from 2.2 V, above dropout at every corner, down to 1.6 V and
@@ -34,8 +33,8 @@ rsecond ripple 0 10k
 
 * OPERATING POINT HINTS
 .nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer.h)=2.2 v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer.hl)=2.2
-.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)=2.2 v(xldo.xbias.sense)=0
+.nodeset v(xldo.xcore.xbuffer_h)=2.2 v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer_hl)=2.2
+.nodeset v(xldo.xcore.xbuffer_p)=0 v(xldo.xcore.xbuffer_q)=2.2 v(xldo.xbias.sense)=0
 .nodeset v(xldo.xcore.dropout)=0
 
 .control

@@ -1,6 +1,5 @@
 * LDO quiescent current with no load, from a cold start
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 * The input ramps from 0, so the reference must start by itself.

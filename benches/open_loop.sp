@@ -1,6 +1,5 @@
 * LDO open loop: amplifier gain and poles, gate and feedback-node poles
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -29,8 +28,8 @@ vdrive drive 0 dc 0 ac 1
 * The output starts regulated, to avoid the railed solutions of an ideal load,
 * and the hold and start-up logic starts in its running state.
 .nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer.hl)={vdd}
-.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
+.nodeset v(xldo.xcore.xbuffer_h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer_hl)={vdd}
+.nodeset v(xldo.xcore.xbuffer_p)=0 v(xldo.xcore.xbuffer_q)={vdd} v(xldo.xbias.sense)=0
 .nodeset v(xldo.xcore.dropout)=0
 
 .control

@@ -1,6 +1,5 @@
 * LDO restart after an input dip, and a cold start with the reference up first
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 * Input dip: up in 1 us, settled by 4 ms, at 0 V from 4.001 to 4.051 ms, back in 1 us.
@@ -33,10 +32,10 @@ option method=gear reltol=1e-4
 tran 20n 7.1m 0 1u uic
 meas tran dip_peak max v(vout) from=4.052m to=7.052m
 meas tran dip_read find v(vout) at=7.052m
-meas tran dip_hold find v(xldo.xcore.xamp.refslow) at=4.053m
+meas tran dip_hold find v(xldo.xcore.xamp_refslow) at=4.053m
 meas tran first_peak max v(lateout) from=2.001m to=5.001m
 meas tran first_read find v(lateout) at=5.001m
-meas tran first_soft find v(xlate.xcore.xamp.refslow) at=2m
+meas tran first_soft find v(xlate.xcore.xamp_refslow) at=2m
 echo "restart_refslow_v = $&dip_hold"
 echo "first_refslow_v = $&first_soft"
 echo "dip_peak_v = $&dip_peak"

@@ -1,6 +1,5 @@
 * LDO cold start, input and reference ramped together
 .include $ROOT/cells/ldo.spice
-.include $ROOT/cells/core.spice
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 pwl(0 0 {ramp} {vdd})

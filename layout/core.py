@@ -58,12 +58,12 @@ INPUT_PAIR = [
     ("xm1", 20, 0.45, 4, "x", "VA", "GATE"),
 ]
 MIRROR = [
-    ("dummy", 2, 16, 1, "VIN", "VIN", "VIN"),
-    ("xmir1", 2, 16, 1, "mirror", "mirror", "VIN"),
-    ("xmir2", 2, 16, 1, "VA", "mirror", "VIN"),
-    ("xmir1", 2, 16, 1, "mirror", "mirror", "VIN"),
-    ("xmir2", 2, 16, 1, "VA", "mirror", "VIN"),
-    ("dummy", 2, 16, 1, "VIN", "VIN", "VIN"),
+    ("dummy", 8, 16, 1, "VIN", "VIN", "VIN"),
+    ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
+    ("xmir2", 8, 16, 1, "VA", "mirror", "VIN"),
+    ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
+    ("xmir2", 8, 16, 1, "VA", "mirror", "VIN"),
+    ("dummy", 8, 16, 1, "VIN", "VIN", "VIN"),
 ]
 UNITS = [
     ("xibn1", 4, 2, 1, "IBN", "IBN", "VIN"),
