@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical check test signoff review plots clean
+.PHONY: all typical check test signoff rules review plots clean
 
 all: typical
 
@@ -35,6 +35,10 @@ signoff: $(VENV)/installed
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# LAYOUT RULES
+rules: $(VENV)/installed
+	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # DESIGN-REVIEW RUNS
 review: $(VENV)/installed
