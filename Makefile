@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all typical check test signoff review plots layout crossings clean
+.PHONY: all typical check test signoff layout rules review plots crossings clean
 
 all: typical
 
@@ -31,11 +31,15 @@ check: test signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: layout rules
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# LAYOUT RULES
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # DESIGN-REVIEW RUNS
 review: layout
