@@ -110,9 +110,7 @@ xcs30 shape mirror cap_cmim w=70u l=70u
 * about 0.1 V and the buffer's copies carry nothing.
 * At 50 mA the pull-down overcomes the 26 uA pull-up only near 65 mV on FB, so
 * between about 1.83 and 1.72 V input at ss_cold this pair regulates the output
-* near 1.70 V through its own loop. That loop has 7.9 deg of margin at 1.8 V
-* input with no ESR and 25.5 deg at 1.75 V; the slow sweep through dropout shows
-* no ringing.
+* near 1.68 V through its own loop, damped by the buffer's diode on GATE.
 * two sink units, 2 uA tail
 xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xatail2 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u

@@ -47,6 +47,12 @@ xi3n q p VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1
 xm4 GATE q VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
 
 * LOW-INPUT PULL-DOWN
+* Diode replica of the pass device at 1/10000. When the pull-down holds GATE
+* below the follower's reach, GATE is otherwise a high-impedance node, and its
+* pole with the pass gate left the detector's loop 8 deg of margin. The diode
+* gives GATE about 5 kOhm there. It carries about 5 uA at 50 mA in regulation
+* and nothing at no load.
+xgd GATE GATE VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
 * About 200 times the amplifier's DROPOUT diode, so 0.13 uA of excess in the
 * detector overcomes the pull-up's whole 26 uA
 xpd GATE DROPOUT VSS VSS sg13_hv_nmos w=25u l=1u ng=4

@@ -80,6 +80,7 @@ UNITS = [
     ("xpu", 104, 2, 26, "GATE", "IBN", "VIN"),
     ("xm4", 4, 0.45, 1, "GATE", "q", "VIN"),
     ("xsw", 10, 0.45, 2, "GATE", "hl", "VIN"),
+    ("xgd", 2, 0.45, 1, "GATE", "GATE", "VIN"),
     ("xi1p", 0.45, 1, 1, "HOLD", "h", "VIN"),
     ("xi2p", 0.45, 1, 1, "hl", "HOLD", "VIN"),
     ("xi3p", 0.45, 0.45, 1, "q", "p", "VIN"),
