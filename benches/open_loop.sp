@@ -59,6 +59,9 @@ meas ac amp_pole_hz when amp_db=amp_corner fall=last
 meas ac follow_dc_db find follow_db at=1k
 let follow_corner = follow_dc_db - 3
 meas ac gate_pole_hz when follow_db=follow_corner fall=1
+* the follower's local loop, seen as peaking of VA to GATE on the drawn core
+meas ac follow_max_db max follow_db from=1k to=1g
+let follow_peaking = follow_max_db - follow_dc_db
 meas ac feedback_dc_db find feedback_db at=1k
 let feedback_corner = feedback_dc_db - 3
 meas ac feedback_pole_hz when feedback_db=feedback_corner fall=1
@@ -66,5 +69,6 @@ let amp_mid = 10^(amp_mid_db / 20)
 let follower_gain = 10^(follow_dc_db / 20)
 echo "amp_mid = $&amp_mid"
 echo "follower_gain = $&follower_gain"
+echo "follow_peaking_db = $&follow_peaking"
 .endc
 .end
