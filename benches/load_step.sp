@@ -26,25 +26,11 @@ ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
 xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
 vreplica replicasense replicabottom 0
 
-* OPERATING POINT HINTS
-* The output starts regulated, to avoid the railed solutions of an ideal load,
-* and the hold and start-up logic starts in its running state.
-.nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer.h)={vdd} v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer.hl)={vdd}
-.nodeset v(xldo.xcore.xbuffer.p)=0 v(xldo.xcore.xbuffer.q)={vdd} v(xldo.xbias.sense)=0
-.nodeset v(xldo.xcore.dropout)=0
+* OPERATING POINT HINTS AND SOLVER OPTIONS
+.include $ROOT/benches/regulator.inc
 
 .control
 set num_threads=1
-* 1 TOhm from every node lets source stepping settle the hold and start-up
-* inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
-* solver from dropping those tiny conductances, which broke the AC operating points.
-option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
-* ngspice keeps the .nodeset hints for the first operating point of a deck only,
-* and a later one (each AC run makes its own) can fail gmin and source stepping.
-* Its fallback is then a 4 ms start-up from rest at full supply, long enough for
-* the output and the soft start to settle; the default 10 us left VOUT near 0.1 V.
-optran 1 1 1 2u 4m 0
 op
 let ibias_ua = i(vreplica) * 1e6
 set biasok = 0
