@@ -47,6 +47,11 @@ CURRENT_FILE = "loop_current.txt"
 VECTORS = ("v(vout)", "v(sense)", "i(vprobe)")
 HEADER = ["frequency"] + [name for name in VECTORS for _ in (0, 1)]
 
+# A regulating loop reads 75 to 115 dB at light load and at least 60 dB at 50 mA,
+# while the points linearised during start-up read 34 to 47 dB. 50 dB lies between
+# them and under the loop_gain row, so a weak loop that still regulates is reported.
+FLOOR_DB = 50.0
+
 
 class LoopGainError(Exception):
     pass
@@ -177,10 +182,24 @@ def margins(frequency, gain):
     return pm, 20 * np.log10(abs(gain[0])), ugf
 
 
+def regulating(frequency, gain):
+    """Refuse a loop whose gain at the lowest frequency is under FLOOR_DB."""
+    with np.errstate(divide="ignore"):
+        low_gain = 20 * np.log10(abs(gain[0]))
+    if not low_gain >= FLOOR_DB:
+        raise LoopGainError(
+            f"loop gain is {low_gain:.1f} dB at {frequency[0]:g} Hz, below the "
+            f"{FLOOR_DB:g} dB floor, so the operating point is not regulating")
+    return low_gain
+
+
 def measure(folder):
     voltage_run = read_run(os.path.join(folder, VOLTAGE_FILE))
     current_run = read_run(os.path.join(folder, CURRENT_FILE))
-    return margins(*loop_gain(voltage_run, current_run))
+    frequency, gain = loop_gain(voltage_run, current_run)
+    found = margins(frequency, gain)
+    regulating(frequency, gain)
+    return found
 
 
 # COMMAND LINE

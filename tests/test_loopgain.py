@@ -174,14 +174,65 @@ def test_worst_of_two_crossings(first_pm, second_pm):
     assert ugf == pytest.approx(10 ** worst, rel=0.01)
 
 
+# LOW-FREQUENCY FLOOR
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset_db", [0.5, -0.5])
+def test_floor_on_single_pole(sign, offset_db):
+    gain = sign * 10 ** ((loopgain.FLOOR_DB + offset_db) / 20) / (1 + 1j * FREQUENCY / 10)
+    if offset_db < 0:
+        with pytest.raises(loopgain.LoopGainError, match="not regulating"):
+            loopgain.regulating(FREQUENCY, gain)
+        return
+    assert loopgain.regulating(FREQUENCY, gain) == pytest.approx(loopgain.FLOOR_DB + 0.5, abs=0.01)
+    pm, _, _ = loopgain.margins(FREQUENCY, gain)
+    assert (pm > 0) == (sign > 0)
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_floor_reads_the_lowest_frequency(rising):
+    # 20 dB of lead or lag between 1 and 10 Hz, read at 100 Hz, then a pole at 1 kHz
+    low, high = 10 ** ((loopgain.FLOOR_DB - 10) / 20), 10 ** ((loopgain.FLOOR_DB + 10) / 20)
+    if rising:
+        gain = low * (1 + 1j * FREQUENCY) / (1 + 1j * FREQUENCY / 10)
+    else:
+        gain = high * (1 + 1j * FREQUENCY / 10) / (1 + 1j * FREQUENCY)
+    gain = gain / (1 + 1j * FREQUENCY / 1e3)
+    assert abs(gain[60]) == pytest.approx(high if rising else low, rel=0.02)
+    if rising:
+        with pytest.raises(loopgain.LoopGainError, match="not regulating"):
+            loopgain.regulating(FREQUENCY, gain)
+    else:
+        assert loopgain.regulating(FREQUENCY, gain) == pytest.approx(loopgain.FLOOR_DB + 10, abs=0.05)
+
+
+def test_floor_of_a_dead_loop():
+    gain = np.zeros(len(FREQUENCY), dtype=complex)
+    with pytest.raises(loopgain.LoopGainError, match="not regulating"):
+        loopgain.regulating(FREQUENCY, gain)
+
+
+@pytest.mark.parametrize("offset_db", [0.5, -0.5])
+def test_floor_through_cli(tmp_path, offset_db):
+    # the synthetic loop is gm times 50 kOhm at DC
+    write_pair(tmp_path, gm=10 ** ((loopgain.FLOOR_DB + offset_db) / 20) / 50e3)
+    result = run_cli(tmp_path)
+    if offset_db < 0:
+        assert_fails(result, "not regulating")
+        assert f"{loopgain.FLOOR_DB - 0.5:.1f} dB" in result.stderr
+        return
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["loop_gain_db"] == pytest.approx(loopgain.FLOOR_DB + 0.5, abs=0.01)
+
+
 # INPUT FAULTS
 
 def test_synthetic_pair_through_cli(tmp_path):
-    write_pair(tmp_path)
+    write_pair(tmp_path, gm=20e-3)
     result = run_cli(tmp_path)
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)
-    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(50), abs=0.01)
+    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(1000), abs=0.01)
 
 
 def test_missing_file_fails(tmp_path):
