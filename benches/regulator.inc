@@ -14,7 +14,10 @@
 * 1 TOhm from every node lets source stepping settle the hold and start-up
 * inverters at -40 C; it draws picoamps. The low pivot tolerance keeps the sparse
 * solver from dropping those tiny conductances, which broke the AC operating points.
-option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
+* Source stepping passes the turn-on of the bias reference near 0.42 V of supply at
+* -40 C, where one step can need more than the default 50 Newton iterations, so
+* itl2 allows 400 before the step is cut.
+option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6 itl2=400
 * ngspice keeps the .nodeset hints for the first operating point of a deck only,
 * and a later one (each AC run makes its own) can fail gmin and source stepping.
 * Its fallback is then a 4 ms start-up from rest at full supply, long enough for
