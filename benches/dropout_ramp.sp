@@ -31,16 +31,11 @@ bsecondin secondin 0 v = v(first)
 csecond secondin ripple 1n
 rsecond ripple 0 10k
 
-* OPERATING POINT HINTS
-.nodeset v(vout)=1.8
-.nodeset v(xldo.xcore.xbuffer_h)=2.2 v(xldo.xcore.hold)=0 v(xldo.xcore.xbuffer_hl)=2.2
-.nodeset v(xldo.xcore.xbuffer_p)=0 v(xldo.xcore.xbuffer_q)=2.2 v(xldo.xbias.sense)=0
-.nodeset v(xldo.xcore.dropout)=0
+* OPERATING POINT HINTS AND SOLVER OPTIONS
+.include $ROOT/benches/regulator.inc
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
-optran 1 1 1 2u 4m 0
 tran 1u 12m 0 1u
 meas tran ripple_high max v(ripple) from=0.5m to=12m
 meas tran ripple_low min v(ripple) from=0.5m to=12m
