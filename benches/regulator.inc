@@ -19,8 +19,10 @@
 * itl2 allows 400 before the step is cut.
 option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6 itl2=400
 * ngspice keeps the .nodeset hints for the first operating point of a deck only,
-* and a later one (each AC run makes its own) can fail gmin and source stepping.
-* Its fallback is then a 4 ms start-up from rest at full supply, long enough for
-* the output and the soft start to settle; the default 10 us left VOUT near 0.1 V.
-optran 1 1 1 2u 4m 0
+* and a later one (each AC run makes its own) can fail to converge. Its fallback
+* is then a 4 ms start-up from rest at full supply, long enough for the output
+* and the soft start to settle; the default 10 us left VOUT near 0.1 V.
+* Gmin stepping is skipped. It failed at every point tried and took three
+* quarters of the time of each operating point before source stepping began.
+optran 1 0 1 2u 4m 0
 .endc
