@@ -1,130 +1,22 @@
 LDO datasheet
 =============
 
-The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 to 125 C, into 4.7 uF with 0 to 1 ohm ESR and up to 2.2 uF of bypass. Every figure below comes from ngspice on the transistor-level schematic, with estimated wire loads on VA, GATE, FB and the mirror node. The source column says so for each row. No figure is from an extracted layout or from the Python model yet, because neither exists.
+The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 to 125 C, into 4.7 uF with 0 to 1 ohm ESR and up to 2.2 uF of bypass. Every figure below comes from ngspice on transistors. The core (amplifier and buffer) is simulated from the netlist that Magic extracts from its drawn layout, with wiring capacitance and no wire resistance. The bias reference, the pass device and the divider stay schematic, with estimated wire loads on GATE and FB. signoff labels such a mixed figure "on the schematic", because part of the netlist is schematic. No figure is from the Python model yet, because it does not exist.
 
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/ldo.toml`` (the CI job) on a clean clone of commit b2dcde9, 2026-12-25, every figure on the schematic:
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``) on a clean clone of the commit named below. Rows marked (project) are the project's own; stretch rows gate nothing.
 
-.. list-table::
-   :header-rows: 1
+The drawn core alone, extracted, with its own gain bench:
 
-   * - Row
-     - Limit
-     - Worst
-     - Range
-     - Where (worst)
-     - Source and status
-   * - phase_margin: Phase margin, 0.1 to 50 mA, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
-     - at least 45 deg
-     - 54.217 deg
-     - 54.217 to 131.54 deg
-     - ff_hot cbyp=2.2e-06 esr=0 iload=0.0001 vdd=2.5
-     - met on the schematic
-   * - loop_gain: DC loop gain at 50 mA and 2.5 V input
-     - at least 60 dB
-     - 100.79 dB
-     - 100.79 to 109.92 dB
-     - ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5
-     - met on the schematic
-   * - load_regulation: Output change from 0.1 to 50 mA
-     - at most 6 mV
-     - 0.78068 mV
-     - 0.31278 to 0.78068 mV
-     - ff_hot vdd=3.6
-     - met on the schematic
-   * - dropout: Dropout at 50 mA, where the output has fallen 1%
-     - at most 400 mV
-     - 171.2 mV
-     - 63.414 to 171.2 mV
-     - ss_cold
-     - met on the schematic
-   * - undershoot: Undershoot for a 1 to 50 mA step in 1 us, ESR 0.1 ohm, no bypass
-     - at most 100 mV
-     - 54.573 mV
-     - 41.318 to 54.573 mV
-     - ff_hot vdd=2.5
-     - met on the schematic
-   * - psrr: Supply rejection at 1 kHz, 50 mA, 2.5 V input
-     - at least 40 dB
-     - 49.266 dB
-     - 49.266 to 50.056 dB
-     - ff_hot iload=0.05 vdd=2.5
-     - met on the schematic
-   * - quiescent_current: Input current with no load, typical corner
-     - at most 90 uA
-     - 57.275 uA
-     - 56.38 to 57.275 uA
-     - tt vdd=3.6
-     - met on the schematic
-   * - output_noise: Output noise from 10 Hz to 100 kHz at 50 mA, reference excluded
-     - at most 40 uV
-     - 133.02 uV
-     - 105.22 to 133.02 uV
-     - ff_hot iload=0.05
-     - missed on the schematic (stretch)
-   * - vout_typical: Output voltage at 1 mA, typical corner, untrimmed
-     - at least 1.782, at most 1.818 V
-     - 1.7997 V
-     - 1.7997 to 1.7997 V
-     - tt
-     - met on the schematic
-   * - vout: Output voltage at 1 mA over corners and input, untrimmed
-     - at least 1.764, at most 1.836 V
-     - 1.7995 V
-     - 1.7995 to 1.8004 V
-     - ss_cold vdd=2.5
-     - met on the schematic
-   * - vout_mismatch: Output voltage at 1 mA under mismatch, untrimmed
-     - at least 1.764, at most 1.836 V
-     - 1.8261 V
-     - 1.7872 to 1.8261 V
-     - tt sample 9
-     - met on the schematic
-   * - offset: Error amplifier input offset in closed loop at 1 mA, untrimmed
-     - no limit mV
-     - -0.165 mV
-     - -0.328 to 0.242 mV
-     - tt
-     - measured on the schematic (stretch)
-   * - offset_mismatch: Error amplifier input offset under mismatch, one sigma
-     - no limit mV
-     - 5.0725 mV
-     - 5.0725 to 5.0725 mV
-     - tt, sigma of 30 samples
-     - measured on the schematic (stretch)
-   * - startup: Output after a cold start with a 1 us or 1 ms input ramp and 1 mA load
-     - at least 1.764, at most 1.836 V
-     - 1.8006 V
-     - 1.7997 to 1.8006 V
-     - ff_hot ramp=1e-06
-     - met on the schematic
-   * - startup_bias: Reference current of the self-biased source after the cold start
-     - no limit uA
-     - 0.27737 uA
-     - 0.19347 to 0.41756 uA
-     - tt ramp=1e-06
-     - measured on the schematic (stretch)
-   * - model_load_regulation: Load regulation of the model against the transistors at the same corner
-     - at most 0.5 mV
-     - not built mV
-     - 
-     - 
-     - pending: the Python model is not built yet
-   * - startup_noload (project): Output after a cold start with no load; the bench refuses a peak above 1.9 V
-     - at least 1.764, at most 1.836 V
-     - 1.8299 V
-     - 1.8056 to 1.8299 V
-     - ff_hot ramp=1e-06
-     - met on the schematic
-   * - low_input_follow (project): Input less output from 1.8 V down to 1.6 V input at 0.1 mA, where the output must follow the input
-     - at most 50 mV
-     - 16.217 mV
-     - 0.24645 to 16.217 mV
-     - ss_cold
-     - met on the schematic
+.. begin table core
+.. end table core
+
+The regulator, with the extracted core:
+
+.. begin table ldo
+.. end table ldo
 
 The corners are tt (27 C, 3.3 V), ss_cold (ss devices, wcs passives, -40 C, 2.5 V) and ff_hot (ff devices, bcs passives, 125 C, 3.6 V). Where a row has an input-voltage grid, the corner's own supply is replaced by each listed value. Mismatch rows use 30 fixed-seed samples at tt.
 

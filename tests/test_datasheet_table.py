@@ -1,0 +1,76 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_table  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output change from 0.1 to 50 mA | at most 6 | 0.78 | mV | ff_hot vdd=3.6 | 0.31 | 0.78 | met |
+| Dropout at 50 mA | at most 400 | 171.2 | mV | ss_cold | 63.4 | 171.2 | met |
+"""
+
+
+def write_run(folder, table=TABLE, names=("load_regulation", "dropout")):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(table)
+    items = [{"name": name, "status": "pass", "text": ""} for name in names]
+    items.append({"name": "corners", "status": "pass", "text": "tt"})
+    report = {"verdict": "OPEN", "checks": {"spec": {"items": items}}}
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def test_rows_named_in_order(tmp_path):
+    write_run(tmp_path)
+    verdict, rows = datasheet_table.read_rows(tmp_path)
+    assert verdict == "OPEN"
+    assert [row["Name"] for row in rows] == ["load_regulation", "dropout"]
+    assert rows[1]["Worst"] == "171.2" and rows[1]["Where"] == "ss_cold"
+
+
+def test_block_replaced_once(tmp_path):
+    write_run(tmp_path)
+    _, rows = datasheet_table.read_rows(tmp_path)
+    text = "Intro\n\n.. begin table ldo\nstale rows\n.. end table ldo\n\nAfter\n"
+    result = datasheet_table.replace_block(text, "ldo", datasheet_table.list_table(rows, {"dropout"}))
+    assert "stale rows" not in result and result.endswith("After\n")
+    assert "   * - load_regulation (project): Output change" in result
+    assert "   * - dropout: Dropout at 50 mA\n     - at most 400 mV\n     - 171.2 mV\n     - 63.4 to 171.2 mV" in result
+
+
+def test_missing_block_fails():
+    with pytest.raises(datasheet_table.TableError, match="begin table ldo"):
+        datasheet_table.replace_block("no markers\n", "ldo", "")
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet_table.TableError, match="cannot read"):
+        datasheet_table.read_rows(tmp_path / "absent")
+
+
+def test_garbled_line_fails(tmp_path):
+    write_run(tmp_path, table=TABLE.replace("| ss_cold |", "| ss_cold"))
+    with pytest.raises(datasheet_table.TableError, match="columns"):
+        datasheet_table.read_rows(tmp_path)
+
+
+def test_row_count_mismatch_fails(tmp_path):
+    write_run(tmp_path, names=("load_regulation",))
+    with pytest.raises(datasheet_table.TableError, match="1 rows in report.json, 2 in table.md"):
+        datasheet_table.read_rows(tmp_path)
+
+
+def test_locked_names_of_the_regulator():
+    assert {"phase_margin", "dropout", "model_load_regulation"} <= datasheet_table.locked_names("ldo")
+    assert "restart_dip" not in datasheet_table.locked_names("ldo")
+
+
+def test_markdown_rows(tmp_path):
+    write_run(tmp_path)
+    _, rows = datasheet_table.read_rows(tmp_path)
+    table = datasheet_table.markdown_table(rows, {"load_regulation"}).splitlines()
+    assert table[2] == "| load_regulation | at most 6 | 0.78 | mV | ff_hot vdd=3.6 | met |"
+    assert table[3].startswith("| dropout (project) | at most 400 | 171.2 | mV | ss_cold |")
