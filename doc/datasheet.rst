@@ -23,7 +23,7 @@ The corners are tt (27 C, 3.3 V), ss_cold (ss devices, wcs passives, -40 C, 2.5 
 Block figures
 -------------
 
-From ``make review`` on the cells of commit b2dcde9, 2026-12-25 (``signoff sim`` of the open_loop bench at 0.1 and 50 mA, and of the buffer and bias benches), schematic:
+From ``make review`` on the cells of commit 96de39b, 2026-12-25: ``signoff sim`` of the open_loop bench at 0.1 and 50 mA (regulator with the extracted core), and of the buffer bench (buffer schematic alone, driving the pass device) and the bias bench (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -33,33 +33,37 @@ From ``make review`` on the cells of commit b2dcde9, 2026-12-25 (``signoff sim``
      - ss_cold
      - ff_hot
    * - Amplifier mid-band gain A_mid, 50 mA
-     - 9.97
-     - 9.93
-     - 9.94
+     - 9.88
+     - 9.85
+     - 9.85
    * - Amplifier DC gain, 0.1 mA / 50 mA (dB)
-     - 66.9 / 69.9
-     - 71.1 / 71.8
-     - 54.6 / 64.3
+     - 68.0 / 70.6
+     - 71.5 / 72.1
+     - 58.6 / 65.9
    * - Amplifier output pole, 50 mA (kHz)
-     - 218
-     - 201
-     - 237
+     - 198
+     - 182
+     - 215
    * - Gate pole, 50 mA (MHz)
-     - 24.8
-     - 19.9
-     - 25.5
-   * - Follower gain VA to GATE
-     - 0.994
-     - 0.993
-     - 0.994
-   * - Follower local loop phase margin (deg)
-     - 61.4
-     - 66.1
-     - 61.8
+     - 22.5
+     - 20.3
+     - 23.0
+   * - Follower gain VA to GATE, 50 mA
+     - 0.987
+     - 0.983
+     - 0.988
+   * - Peaking of VA to GATE, 0.1 mA / 50 mA, extracted core (dB)
+     - 3.0 / 1.6
+     - 2.4 / 0.9
+     - 2.7 / 1.6
+   * - Peaking of VA to GATE, buffer schematic alone, worst of 0.1 and 50 mA (dB)
+     - 0.58
+     - 0.28
+     - 0.57
    * - Feedback-node pole (MHz)
-     - 110
-     - 79
-     - 175
+     - 136
+     - 96
+     - 221
    * - Reference output IBN (uA)
      - 2.01
      - 1.39
@@ -68,36 +72,49 @@ From ``make review`` on the cells of commit b2dcde9, 2026-12-25 (``signoff sim``
      - 19.2
      - 17.4
      - 21.0
-   * - Buffer supply current (uA)
-     - 28.4
-     - 27.7
-     - 29.1
+   * - Buffer supply current at 50 mA (uA)
+     - 33.7
+     - 33.2
+     - 34.4
+
+The follower's local loop has no break point in the drawn core, so it is read from the peaking of the VA to GATE response. Its wiring capacitance raises the peaking from under 0.6 dB on the schematic to 2.4 to 3.0 dB at 0.1 mA, well above the loop's crossover.
 
 Plots
 -----
 
 .. image:: loop_gain.png
 
-Loop gain at the worst phase-margin point of the grid (ff_hot, 0.1 mA, no ESR, 2.2 uF) and at two 50 mA points at tt. Made by ``make plots``.
+Loop gain at the worst point of the locked grid (ss_cold, 50 mA, no ESR, no bypass, 3.6 V), at the worst point with no load (tt, no ESR, 2.2 uF, 2.5 V), and on the ESR plateau (tt, 50 mA, 1 ohm, 220 nF). Made by ``make plots`` on commit COMMIT, with the extracted core.
 
 .. image:: load_regulation.png
 
-Output against load current at the three corners with 2.5 V input. Made by ``make plots``.
+Output against load current at the three corners with 2.5 V input. Made by ``make plots``, as above.
 
 .. image:: low_input.png
 
-Output and GATE at 0.1 mA with the input swept down from the corner's supply to 1.6 V, at the three corners. Made by ``make plots``.
+Output and GATE at 0.1 mA with the input swept down from the corner's supply to 1.6 V, at the three corners. Made by ``make plots``, as above.
+
+.. image:: core_layout.png
+
+The drawn core, 444 by 564 um: the 30 shaping units and, below them, the 6 soft-start units; the PMOS row, the channel of net tracks and the NMOS row with its substrate tie strip; the rhigh and rppd meanders at the lower right. Made by ``make plots`` from build/layout/core.gds.
 
 Low input
 ---------
 
-Below the specified 2.5 V the output stays at 1.7995 to 1.8011 V down to 1.85 V input at all three corners, and below that it follows the input: at 1.6 V input it is 1.5999 V with GATE at 0.03 to 0.09 V, and the input less output from 1.8 V down to 1.6 V is at most 16.2 mV (ss_cold). These figures are from the low_input runs of the CI job named above. Once FB is about 25 mV below the soft-started reference, a current-mode detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. Nothing below 1.6 V input was run.
+Below the specified 2.5 V the output stays regulated down to about 1.85 V input at all three corners, and below that it follows the input. At 0.1 mA the input less output from 1.8 V down to 1.6 V is at most LOWINPUT mV (ss_cold, low_input_follow in the tables above). At 50 mA and ss_cold, between about 1.83 and 1.72 V input, the low-input detector holds the output near 1.68 V through its own loop, which a diode replica of the pass device on GATE damps to 75 deg of margin at 1.8 V input (single stability run, drawn core). The dropout sweep row shows no ringing there. Once FB falls below the soft-started reference, the detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. Nothing below 1.6 V input was run.
+
+Start-up and restart
+--------------------
+
+The reference reaches the amplifier through a 0.3 ms soft start (5 MOhm, 60 pF). The start-up hold holds GATE at VIN for about 1 us after every power-up, while the reference current is below half its value, and empties the soft-start capacitor meanwhile. A cold start, a restart after a 50 us dip of the input to 0 V, and a start with the reference up 2 ms before the input therefore all follow the soft start. Their rows are in the tables above.
 
 Known limits
 ------------
 
-- Output noise is 105 to 133 uV from 10 Hz to 100 kHz, against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the noise of the folding sinks and the mirror to the input.
-- The gate pole is 20 to 25 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
-- The buffer draws 28 to 29 uA, against 10 uA in the plan; the quiescent current is 56.4 to 57.3 uA at tt, of which about 3 uA is the low-input detector, within the 90 uA of the specification.
+- Output noise is NOISE uV from 10 Hz to 100 kHz, against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the noise of the folding sinks and the mirror to the input.
+- The gate pole is 20 to 23 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
+- The buffer draws 28 to 29 uA at no load, against 10 uA in the plan, and the divider 40 uA; the quiescent current at tt is in the tables above, within the 90 uA of the specification.
+- With no load the phase margin is 48 to 58 deg over the grid, the smallest of any load, because the 40 uA of the divider is all that the pass device carries. At the crossing of ss devices at 125 C with wcs passives it falls to 46 deg (``make crossings``).
+- The load step recovers on the shaping time constant of about 1 ms, so the undershoot is a plateau, not a spike.
 - The start-up hold releases at 0.24 to 0.69 of the full IBN over the corners, not at exactly half.
 - The reference output IBN spreads from -31% to +51% over the corners, which keeps the pair-unit gm within -10% to +9%.

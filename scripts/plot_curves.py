@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ldo.toml"
 LOOP_POINTS = [
     ("tt", {"vdd": 2.5, "iload": 0.05, "esr": 1, "cbyp": 2.2e-7}),
-    ("tt", {"vdd": 2.5, "iload": 0.05, "esr": 0, "cbyp": 0}),
-    ("ff_hot", {"vdd": 2.5, "iload": 1e-4, "esr": 0, "cbyp": 2.2e-6}),
+    ("ss_cold", {"vdd": 3.6, "iload": 0.05, "esr": 0, "cbyp": 0}),
+    ("tt", {"vdd": 2.5, "iload": 0, "esr": 0, "cbyp": 2.2e-6}),
 ]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
@@ -59,7 +59,7 @@ phase.axhline(-180, color="grey", linewidth=0.5)
 phase.set_ylabel("phase (deg)")
 phase.set_xlabel("frequency (Hz)")
 phase.set_ylim(-360, 90)
-figure.suptitle("Loop gain by Tian's method, schematic")
+figure.suptitle("Loop gain by Tian's method, extracted core")
 figure.tight_layout()
 figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
 
@@ -71,7 +71,7 @@ for corner in CORNERS:
     axis.plot(data[:, 0] * 1e3, (data[:, 1] - data[0, 1]) * 1e3, label=f"{corner}, VIN 2.5 V")
 axis.set_xlabel("load current (mA)")
 axis.set_ylabel("output change from 0.1 mA (mV)")
-axis.set_title("Load regulation, schematic")
+axis.set_title("Load regulation, extracted core")
 axis.legend()
 figure.tight_layout()
 figure.savefig(ROOT / "doc" / "load_regulation.png", dpi=90)
@@ -87,7 +87,7 @@ axis.plot([1.6, 2.2], [1.6, 2.2], color="grey", linewidth=0.5, label="output = i
 axis.set_xlim(1.6, 2.6)
 axis.set_xlabel("input (V)")
 axis.set_ylabel("voltage (V)")
-axis.set_title("Output and GATE with the input swept down at 0.1 mA, schematic")
+axis.set_title("Output and GATE with the input swept down at 0.1 mA, extracted core")
 axis.legend(fontsize=7)
 figure.tight_layout()
 figure.savefig(ROOT / "doc" / "low_input.png", dpi=90)
