@@ -1,7 +1,7 @@
 """Write the sign-off tables of the datasheet and README from the reports of a whole run.
 
 Reads build/signoff/NAME/report.json and build/signoff/NAME/spec/table.md for
-each configuration named, and replaces the text between the markers
+each configuration named, names each row by its text in signoff/NAME.toml, and replaces the text between the markers
 '.. begin table NAME' and '.. end table NAME' in the datasheet. A row that
 signoff/NAME.limits.toml does not hold is marked as the project's own. The
 README gets the same rows, shorter, between '<!-- begin table NAME -->' and
@@ -25,8 +25,23 @@ class TableError(Exception):
 
 # READING
 
-def read_rows(folder):
-    """Rows of one run as dictionaries, named from the report's spec items."""
+def configuration_rows(name):
+    """Every [[spec]] row of signoff/NAME.toml and its included limits, as (name, about)."""
+    rows = []
+    path = ROOT / "signoff" / f"{name}.toml"
+    try:
+        configuration = tomllib.loads(path.read_text())
+        included = configuration.get("include", [])
+        for file in [included] if isinstance(included, str) else included:
+            rows += tomllib.loads((ROOT / file).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {path} or its includes: {error}") from None
+    rows += configuration.get("spec", [])
+    return [(row["name"], row.get("about", "")) for row in rows]
+
+
+def read_rows(folder, rows_of_configuration):
+    """Rows of one run as dictionaries, named by matching their text to the configuration."""
     try:
         report = json.loads((folder / "report.json").read_text())
         table = (folder / "spec" / "table.md").read_text().splitlines()
@@ -35,22 +50,24 @@ def read_rows(folder):
 
     if not table or [cell.strip() for cell in table[0].strip("|").split("|")] != HEADER:
         raise TableError(f"{folder}/spec/table.md: header is not '{' | '.join(HEADER)}'")
+    names = {}
+    for row_name, about in rows_of_configuration:
+        names.setdefault(about, []).append(row_name)
     rows = []
     for number, line in enumerate(table[2:], start=3):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != len(HEADER):
             raise TableError(f"{folder}/spec/table.md:{number}: {len(cells)} columns, expected {len(HEADER)}")
-        rows.append(dict(zip(HEADER, cells)))
-
-    try:
-        items = report["checks"]["spec"]["items"]
-    except (KeyError, TypeError):
-        raise TableError(f"{folder}/report.json has no spec check") from None
-    names = [item["name"] for item in items if item["name"] != "corners"]
-    if len(names) != len(rows):
-        raise TableError(f"{folder}: {len(names)} rows in report.json, {len(rows)} in table.md")
-    for name, row in zip(names, rows):
-        row["Name"] = name
+        row = dict(zip(HEADER, cells))
+        matches = names.get(row["Row"], [])
+        if len(matches) != 1:
+            raise TableError(f"{folder}/spec/table.md:{number}: '{row['Row']}' names "
+                             f"{len(matches)} rows of the configuration, not one")
+        row["Name"] = matches[0]
+        rows.append(row)
+    if len(rows) != len(rows_of_configuration):
+        raise TableError(f"{folder}: {len(rows)} rows in table.md, "
+                         f"{len(rows_of_configuration)} in the configuration")
     return report.get("verdict", "?"), rows
 
 
@@ -107,7 +124,7 @@ def main(argv=None):
     try:
         datasheet, readme = DATASHEET.read_text(), README.read_text()
         for name in names:
-            verdict, rows = read_rows(ROOT / "build" / "signoff" / name)
+            verdict, rows = read_rows(ROOT / "build" / "signoff" / name, configuration_rows(name))
             locked = locked_names(name)
             datasheet = replace_block(datasheet, name, list_table(rows, locked))
             readme = replace_block(readme, name, markdown_table(rows, locked),

@@ -14,18 +14,18 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 
 
-def write_run(folder, table=TABLE, names=("load_regulation", "dropout")):
+CONFIGURATION = [("load_regulation", "Output change from 0.1 to 50 mA"), ("dropout", "Dropout at 50 mA")]
+
+
+def write_run(folder, table=TABLE):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "table.md").write_text(table)
-    items = [{"name": name, "status": "pass", "text": ""} for name in names]
-    items.append({"name": "corners", "status": "pass", "text": "tt"})
-    report = {"verdict": "OPEN", "checks": {"spec": {"items": items}}}
-    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
 
 
 def test_rows_named_in_order(tmp_path):
     write_run(tmp_path)
-    verdict, rows = datasheet_table.read_rows(tmp_path)
+    verdict, rows = datasheet_table.read_rows(tmp_path, CONFIGURATION)
     assert verdict == "OPEN"
     assert [row["Name"] for row in rows] == ["load_regulation", "dropout"]
     assert rows[1]["Worst"] == "171.2" and rows[1]["Where"] == "ss_cold"
@@ -33,7 +33,7 @@ def test_rows_named_in_order(tmp_path):
 
 def test_block_replaced_once(tmp_path):
     write_run(tmp_path)
-    _, rows = datasheet_table.read_rows(tmp_path)
+    _, rows = datasheet_table.read_rows(tmp_path, CONFIGURATION)
     text = "Intro\n\n.. begin table ldo\nstale rows\n.. end table ldo\n\nAfter\n"
     result = datasheet_table.replace_block(text, "ldo", datasheet_table.list_table(rows, {"dropout"}))
     assert "stale rows" not in result and result.endswith("After\n")
@@ -48,19 +48,32 @@ def test_missing_block_fails():
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(datasheet_table.TableError, match="cannot read"):
-        datasheet_table.read_rows(tmp_path / "absent")
+        datasheet_table.read_rows(tmp_path / "absent", CONFIGURATION)
 
 
 def test_garbled_line_fails(tmp_path):
     write_run(tmp_path, table=TABLE.replace("| ss_cold |", "| ss_cold"))
     with pytest.raises(datasheet_table.TableError, match="columns"):
-        datasheet_table.read_rows(tmp_path)
+        datasheet_table.read_rows(tmp_path, CONFIGURATION)
 
 
-def test_row_count_mismatch_fails(tmp_path):
-    write_run(tmp_path, names=("load_regulation",))
-    with pytest.raises(datasheet_table.TableError, match="1 rows in report.json, 2 in table.md"):
-        datasheet_table.read_rows(tmp_path)
+def test_row_missing_from_run_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(datasheet_table.TableError, match="2 rows in table.md, 3 in the configuration"):
+        datasheet_table.read_rows(tmp_path, CONFIGURATION + [("psrr", "Supply rejection")])
+
+
+def test_unknown_row_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(datasheet_table.TableError, match="names 0 rows"):
+        datasheet_table.read_rows(tmp_path, CONFIGURATION[:1])
+
+
+def test_rows_of_the_regulator_configuration():
+    rows = datasheet_table.configuration_rows("ldo")
+    names = [name for name, _ in rows]
+    assert names[0] == "phase_margin" and "restart_dip" in names and "phase_margin_noload" in names
+    assert names.index("model_load_regulation") < names.index("restart_dip")
 
 
 def test_locked_names_of_the_regulator():
@@ -70,7 +83,7 @@ def test_locked_names_of_the_regulator():
 
 def test_markdown_rows(tmp_path):
     write_run(tmp_path)
-    _, rows = datasheet_table.read_rows(tmp_path)
+    _, rows = datasheet_table.read_rows(tmp_path, CONFIGURATION)
     table = datasheet_table.markdown_table(rows, {"load_regulation"}).splitlines()
     assert table[2] == "| load_regulation | at most 6 | 0.78 | mV | ff_hot vdd=3.6 | met |"
     assert table[3].startswith("| dropout (project) | at most 400 | 171.2 | mV | ss_cold |")

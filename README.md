@@ -30,16 +30,50 @@ The amplifier and buffer together form the core, which is drawn by one klayout.d
 
 ## Results
 
-Worst case over the corners tt, ss_cold and ff_hot and every grid point of each row, from the CI job on a clean clone of commit COMMIT. The tables are written by `scripts/datasheet_table.py` from that run's reports. Every regulator row is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". Rows marked (project) are the project's own; stretch rows gate nothing.
+Worst case over the corners tt, ss_cold and ff_hot and every grid point of each row, from the CI job (.ci/run, 9 min 57 s on 8 cores) on a clean clone of commit c17fecb, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports. Every regulator row is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". Rows marked (project) are the project's own; stretch rows gate nothing.
 
 The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match, capacitance extraction):
 
 <!-- begin table core -->
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| core_gain | at least 48 | 66.125 | dB | ff_hot iload=0.05 vdd=2.5 | met |
+
 <!-- end table core -->
 
 The regulator, from `signoff run signoff/ldo.toml`:
 
 <!-- begin table ldo -->
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| phase_margin | at least 45 | 63.238 | deg | ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6 | met on the schematic |
+| loop_gain | at least 60 | 102.19 | dB | ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5 | met on the schematic |
+| load_regulation | at most 6 | 0.52745 | mV | ff_hot vdd=3.6 | met on the schematic |
+| dropout | at most 400 | 172.87 | mV | ss_cold | met on the schematic |
+| undershoot | at most 100 | 55.168 | mV | ff_hot vdd=2.5 | met on the schematic |
+| psrr | at least 40 | 47.436 | dB | ss_cold iload=0.05 vdd=2.5 | met on the schematic |
+| quiescent_current | at most 90 | 79.647 | uA | tt vdd=3.6 | met on the schematic |
+| output_noise | at most 40 | 130.77 | uV | ff_hot iload=0.05 | missed on the schematic (stretch) |
+| vout_typical | at least 1.782, at most 1.818 | 1.7996 | V | tt | met on the schematic |
+| vout | at least 1.764, at most 1.836 | 1.799 | V | ff_hot vdd=2.5 | met on the schematic |
+| vout_mismatch | at least 1.764, at most 1.836 | 1.7837 | V | tt sample 14 | met on the schematic |
+| offset | no limit | -0.296 | mV | tt | measured on the schematic (stretch) |
+| offset_mismatch | no limit | 4.6884 | mV | tt, sigma of 30 samples | measured on the schematic (stretch) |
+| startup | at least 1.764, at most 1.836 | 1.7968 | V | ss_cold ramp=1e-06 | met on the schematic |
+| startup_bias | no limit | 0.27737 | uA | tt ramp=1e-06 | measured on the schematic (stretch) |
+| model_load_regulation | at most 0.5 |  | mV |  | not measured |
+| startup_noload (project) | at least 1.764, at most 1.836 | 1.8035 | V | tt ramp=1e-06 | met on the schematic |
+| startup_noload_peak (project) | at least 1.764, at most 1.836 | 1.8242 | V | ff_hot ramp=0.001 | met on the schematic |
+| low_input_follow (project) | at most 50 | 21.592 | mV | ss_cold | met on the schematic |
+| restart_dip_peak (project) | at most 1.9 | 1.8059 | V | ff_hot | met on the schematic |
+| restart_dip (project) | at least 1.764, at most 1.836 | 1.8007 | V | ss_cold | met on the schematic |
+| restart_reference_first_peak (project) | at most 1.9 | 1.8056 | V | ff_hot | met on the schematic |
+| restart_reference_first (project) | at least 1.764, at most 1.836 | 1.7965 | V | ss_cold | met on the schematic |
+| dropout_ramp_ripple (project) | at most 2 | 0.74926 | mV | ss_cold | met on the schematic |
+| phase_margin_noload (project) | at least 45 | 48.233 | deg | tt cbyp=2.2e-06 esr=0 iload=0 vdd=2.5 | met on the schematic |
+
 <!-- end table ldo -->
 
 The full datasheet, with the block figures and plots, is in doc/datasheet.rst.
