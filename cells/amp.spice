@@ -58,8 +58,8 @@ xcasc1 mirror ncasc fold1 VSS sg13_hv_nmos w=4u l=1u
 xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 
 * MIRROR LOAD
-* Long channel for output resistance. The width lifts the diode node about
-* 0.25 V toward VA, so the shaping capacitor starts a cold start nearer its
+* Long channel for output resistance. The width lifts the diode node by 0.4 V
+* toward VA at ff_hot, so the shaping capacitor starts a cold start nearer its
 * no-load charge and the no-load start-up overshoot stays inside 2%. The
 * gm rises with the width but so does the area, and the offset is unchanged.
 xmir1 mirror mirror VIN VIN sg13_hv_pmos w=16u l=16u
