@@ -40,12 +40,11 @@ vdrive drive 0 dc 0 ac 1
 .nodeset v(xcore.xbuffer.p)=0 v(xcore.xbuffer.q)={vdd} v(xbias.sense)=0
 .nodeset v(xcore.dropout)=0
 
+* SOLVER OPTIONS
+.include $ROOT/benches/solver.inc
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12 pivrel=1e-6
-* A failed operating point falls back to a 4 ms start-up from rest, long enough
-* for the output and the soft start to settle.
-optran 1 1 1 2u 4m 0
 op
 let vout_op = v(vout)
 let ipass = i(vpass)
