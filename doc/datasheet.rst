@@ -6,7 +6,7 @@ The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 
 Sign-off figures
 ----------------
 
-The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``) on a clean clone of commit c17fecb (2026-12-25, 9 min 57 s on 8 cores). Rows marked (project) are the project's own; stretch rows gate nothing.
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``) on a clean clone of commit f7afde9 (2026-12-25, 9 min 53 s on 8 cores). Rows marked (project) are the project's own; stretch rows gate nothing.
 
 The drawn core alone, extracted, with its own gain bench:
 
@@ -23,8 +23,8 @@ The drawn core alone, extracted, with its own gain bench:
      - Status
    * - core_gain: DC gain of the drawn core from FB to GATE at 50 mA and 2.5 V input, loaded by the pass device
      - at least 48 dB
-     - 66.125 dB
-     - 66.125 to 71.907 dB
+     - 66.126 dB
+     - 66.126 to 71.91 dB
      - ff_hot iload=0.05 vdd=2.5
      - met
 

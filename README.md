@@ -30,7 +30,7 @@ The amplifier and buffer together form the core, which is drawn by one klayout.d
 
 ## Results
 
-Worst case over the corners tt, ss_cold and ff_hot and every grid point of each row, from the CI job (.ci/run, 9 min 57 s on 8 cores) on a clean clone of commit c17fecb, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports. Every regulator row is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". Rows marked (project) are the project's own; stretch rows gate nothing.
+Worst case over the corners tt, ss_cold and ff_hot and every grid point of each row, from the CI job (.ci/run, 9 min 53 s on 8 cores) on a clean clone of commit f7afde9, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports. Every regulator row is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". Rows marked (project) are the project's own; stretch rows gate nothing.
 
 The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match, capacitance extraction):
 
@@ -38,7 +38,7 @@ The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| core_gain | at least 48 | 66.125 | dB | ff_hot iload=0.05 vdd=2.5 | met |
+| core_gain | at least 48 | 66.126 | dB | ff_hot iload=0.05 vdd=2.5 | met |
 
 <!-- end table core -->
 
