@@ -15,6 +15,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
 
 CONFIGURATION = [("load_regulation", "Output change from 0.1 to 50 mA"), ("dropout", "Dropout at 50 mA")]
+SOURCE = {"load_regulation": "schematic", "dropout": "model"}
 
 
 def write_run(folder, table=TABLE):
@@ -35,7 +36,7 @@ def test_block_replaced_once(tmp_path):
     write_run(tmp_path)
     _, rows = datasheet_table.read_rows(tmp_path, CONFIGURATION)
     text = "Intro\n\n.. begin table ldo\nstale rows\n.. end table ldo\n\nAfter\n"
-    result = datasheet_table.replace_block(text, "ldo", datasheet_table.list_table(rows, {"dropout"}))
+    result = datasheet_table.replace_block(text, "ldo", datasheet_table.list_table(rows, {"dropout"}, SOURCE))
     assert "stale rows" not in result and result.endswith("After\n")
     assert "   * - load_regulation (project): Output change" in result
     assert "   * - dropout: Dropout at 50 mA\n     - at most 400 mV\n     - 171.2 mV\n     - 63.4 to 171.2 mV" in result
@@ -84,6 +85,18 @@ def test_locked_names_of_the_regulator():
 def test_markdown_rows(tmp_path):
     write_run(tmp_path)
     _, rows = datasheet_table.read_rows(tmp_path, CONFIGURATION)
-    table = datasheet_table.markdown_table(rows, {"load_regulation"}).splitlines()
-    assert table[2] == "| load_regulation | at most 6 | 0.78 | mV | ff_hot vdd=3.6 | met |"
+    table = datasheet_table.markdown_table(rows, {"load_regulation"}, SOURCE).splitlines()
+    assert table[2] == "| load_regulation | at most 6 | 0.78 | mV | ff_hot vdd=3.6 | schematic | met |"
     assert table[3].startswith("| dropout (project) | at most 400 | 171.2 | mV | ss_cold |")
+
+
+def test_sources_of_the_regulator_rows():
+    source = datasheet_table.sources("ldo")
+    assert source["model_load_regulation"] == "model"
+    assert source["model_error_budget"] == "model"
+    assert source["load_regulation"] == "extracted core, schematic bias, pass, divider"
+    assert source["restart_dip"] == source["load_regulation"]
+
+
+def test_sources_of_the_drawn_core():
+    assert set(datasheet_table.sources("core").values()) == {"extracted layout"}

@@ -1,0 +1,520 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from shaper import model, rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+LOADS = np.geomspace(model.LOAD_RANGE[0], model.LOAD_RANGE[1], 15)
+LIGHT_LOAD = 1e-3
+SAMPLES = 30
+SUPPLY_STEP = 5e-3
+NGSPICE_MINUTES = 10
+
+# NOISE GROUPS
+# Devices of the extracted core are grouped by the nets on their pins. The
+# extraction may swap drain and source, so both are tested as a set.
+def core_group(pins):
+    nets = set(pins)
+    gate = pins[1] if len(pins) == 4 else None
+    channel = {pins[0], pins[2]} if len(pins) == 4 else nets
+    if gate in ("FB", "xamp_refslow") and any(net.startswith("xamp_fold") for net in channel):
+        return "input pair"
+    if nets & {"xamp_atail", "xamp_arefd", "dropout"}:
+        return "detector"
+    if "xamp_refslow" in nets:
+        return "soft start"
+    if nets >= {"xamp_tail1", "xamp_tail2"}:
+        return "degeneration"
+    if gate == "IBN" and channel & {"xamp_tail1", "xamp_tail2"}:
+        return "tails"
+    if gate == "xamp_nbias" and any(net.startswith("xamp_fold") for net in channel):
+        return "sinks"
+    if gate == "xamp_ncasc" and any(net.startswith("xamp_fold") for net in channel):
+        return "cascodes"
+    if "xamp_shape" in nets:
+        return "shaping"
+    if gate == "xamp_mirror":
+        return "mirror"
+    if any(net.startswith("xbuffer_") for net in nets) or nets & {"GATE", "hold"}:
+        return "buffer"
+    if nets & {"IBN", "xamp_nbias", "xamp_ncasc"}:
+        return "core bias"
+    return "other"
+
+
+class BenchError(Exception):
+    pass
+
+
+# SIMULATION
+class Simulator:
+    def __init__(self, header, netlist, folder, values):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.values = values
+
+    def deck(self, name, circuit, control, header=None, options="reltol=1e-6"):
+        params = " ".join(f"{key}={num(value)}" for key, value in self.values.items())
+        body = (DECKS / circuit).read_text() if circuit.endswith(".cir") else circuit
+        lines = [
+            f"* model block {name}",
+            f".include {header or self.header}",
+            f".include {self.netlist}",
+            f".param {params}",
+            body,
+            ".control",
+            "set num_threads=1",
+            f"option method=gear rshunt=1e12 pivrel=1e-6 itl2=400 {options}",
+            control.strip(),
+            ".endc",
+            ".end",
+        ]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def run(self, name, circuit, control, expect=(), **keywords):
+        path = self.deck(name, circuit, control, **keywords)
+        log = self.folder / f"{name}.log"
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=NGSPICE_MINUTES * 60, env=ngspice_environment())
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+        errors = [line for line in (result.stdout + result.stderr).splitlines()
+                  if line.lower().startswith("error") or "simulation interrupted" in line.lower()]
+        if errors:
+            raise BenchError(f"{name}: {errors[0].strip()} (see {log})")
+        figures = parse_figures(result.stdout)
+        require(figures, expect, name)
+        return figures
+
+
+def require(figures, names, run):
+    missing = [key for key in names if key not in figures]
+    if missing:
+        raise BenchError(f"{run}: ngspice printed no {', '.join(missing)}")
+
+
+def ngspice_environment():
+    """The regulator decks include their shared files through $ROOT."""
+    return dict(os.environ, ROOT=str(ROOT))
+
+
+def num(value):
+    return f"{float(value):.12g}"
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable figure line: {line.strip()}") from None
+    return figures
+
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name} is garbled: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != columns:
+        raise BenchError(f"{path.name} has shape {data.shape}, expected {columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds a value that is not a number")
+    return data
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch libraries and one seed."""
+    lines = []
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0].lower() == ".lib" and re.search(r"corner(MOS|RES|CAP|HBT)", parts[1]):
+            line = f"{parts[0]} {parts[1]} {parts[2]}_mismatch"
+        elif line.lower().startswith(".option seed"):
+            line = f".option seed={seed}"
+        lines.append(line)
+    if not any(line.endswith("_mismatch") for line in lines):
+        raise BenchError("the corner header names no MOS or resistor library")
+    return "\n".join(lines) + "\n"
+
+
+# BLOCKS
+def pass_device(sim, vin, divider_current):
+    """Gate voltage, gm and gds at each load, and the gate's supply gain."""
+    low, high = vin - 1.6, vin - 0.05
+    sweeps = {}
+    for name, supply, vout in (("nominal", vin, 1.8), ("low", vin, 1.79), ("high", vin, 1.81),
+                               ("supply", vin + SUPPLY_STEP, 1.8)):
+        shift = supply - vin
+        control = f"""
+alter vsupply dc = {num(supply)}
+alter vout dc = {num(vout)}
+dc vgate {num(low + shift)} {num(high + shift)} 1m
+wrdata pass_{name}.txt i(vout)
+"""
+        sim.run(f"pass_{name}", "pass.cir", control)
+        data = read_table(sim.folder / f"pass_{name}.txt", 2)
+        sweeps[name] = (data[:, 0] - shift, data[:, 1])
+
+    # Near the cut-off the drain current is leakage of either sign, so the
+    # tables keep only the conducting part of each sweep.
+    for name, (gate, current) in sweeps.items():
+        conducting = current > 1e-7
+        if conducting.sum() < 100:
+            raise BenchError(f"pass sweep {name} has too few conducting points")
+        sweeps[name] = (gate[conducting], current[conducting])
+    gate, current = sweeps["nominal"]
+    if np.any(np.diff(current) >= 0):
+        raise BenchError("pass current does not fall with the gate voltage")
+    targets = LOADS + divider_current
+    if targets[-1] > current[0] or targets[0] < current[-1]:
+        raise BenchError("pass sweep does not span the load range")
+    gates = np.interp(np.log(targets), np.log(current[::-1]), gate[::-1])
+    gm = np.interp(gates, gate, -np.gradient(current, gate))
+    low_current = np.interp(gates, *sweeps["low"])
+    high_current = np.interp(gates, *sweeps["high"])
+    gds = (low_current - high_current) / 0.02
+    supply_gate, supply_current = sweeps["supply"]
+    light = LIGHT_LOAD + divider_current
+    gate_light = np.interp(np.log(light), np.log(current[::-1]), gate[::-1])
+    gate_light_supply = np.interp(np.log(light), np.log(supply_current[::-1]), supply_gate[::-1]) + SUPPLY_STEP
+    return gates, gm, gds, (gate_light_supply - gate_light) / SUPPLY_STEP, gate_light
+
+
+def divider(sim):
+    control = """
+op
+let ratio = v(fb) / v(sense)
+let resistance = -v(sense) / i(vsense)
+echo "ratio = $&ratio"
+echo "resistance = $&resistance"
+noise v(fb) vsense dec 20 10 100k
+setplot noise1
+wrdata divider_noise.txt onoise_spectrum
+"""
+    figures = sim.run("divider", "divider.cir", control, expect=("ratio", "resistance"))
+    noise = read_table(sim.folder / "divider_noise.txt", 2)
+    return figures["ratio"], figures["resistance"], noise[:, 0], noise[:, 1] ** 2
+
+
+def locate(sim, vref, gate_targets):
+    """FB values that bring GATE to each target, by a coarse sweep."""
+    control = f"""
+dc vfb {num(vref - 0.01)} {num(vref + 0.01)} 20u
+wrdata core_coarse.txt v(gate)
+"""
+    sim.run("core_coarse", "core.cir", control, options="reltol=1e-5")
+    data = read_table(sim.folder / "core_coarse.txt", 2)
+    feedback, gate = data[:, 0], data[:, 1]
+    if not (gate.min() < min(gate_targets) and gate.max() > max(gate_targets)):
+        raise BenchError("GATE does not reach the pass gate voltages within 10 mV of the reference")
+    return [crossing(feedback, gate, target) for target in gate_targets]
+
+
+def crossing(x, y, target):
+    """First x where y rises through target, linear between points."""
+    above = np.nonzero((y[:-1] < target) & (y[1:] >= target))[0]
+    if len(above) == 0:
+        raise BenchError(f"no rising crossing of {target:.4f}")
+    k = above[0]
+    return x[k] + (target - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def core_gains(sim, vref, gates, gate_light):
+    """Amplifier and follower gains at each load point, from a fine FB sweep."""
+    heavy, light = locate(sim, vref, [gates[-1] - 0.02, max(gates[0], gate_light) + 0.02])
+    step = (light - heavy) / 3000
+    control = f"""
+dc vfb {num(heavy)} {num(light)} {num(step)}
+wrdata core_dc.txt v(xcore.va) v(gate)
+"""
+    sim.run("core_dc", "core.cir", control)
+    data = read_table(sim.folder / "core_dc.txt", 4)
+    feedback, va, gate = data[:, 0], data[:, 1], data[:, 3]
+    if np.any(np.diff(gate) <= 0):
+        raise BenchError("GATE does not rise steadily with FB over the load range")
+    points = np.interp(gates, gate, feedback)
+    amp_gain, follower_gain = [], []
+    for point in points:
+        k = int(np.clip(np.searchsorted(feedback, point), 5, len(feedback) - 6))
+        window = slice(k - 5, k + 6)
+        amp_gain.append(np.polyfit(feedback[window], va[window], 1)[0])
+        follower_gain.append(np.polyfit(va[window], gate[window], 1)[0])
+    fb_light = float(np.interp(gate_light, gate, feedback))
+    return np.array(amp_gain), np.array(follower_gain), points, fb_light
+
+
+def core_supply_gain(sim, vin, fb_light):
+    control = f"""
+alter vfb dc = {num(fb_light)}
+op
+echo "gate_low = $&v(gate)"
+alter vsupply dc = {num(vin + SUPPLY_STEP)}
+op
+echo "gate_high = $&v(gate)"
+"""
+    figures = sim.run("core_supply", "core.cir", control, expect=("gate_low", "gate_high"))
+    return (figures["gate_high"] - figures["gate_low"]) / SUPPLY_STEP
+
+
+def core_response(sim, fb_heavy, gate_heavy, netlist):
+    """Frequency response and FB-referred noise of the core at full load."""
+    control = f"""
+alter vfb dc = {num(fb_heavy)}
+op
+let gate_op = v(gate)
+echo "gate_op = $&gate_op"
+ac dec 20 10m 100meg
+wrdata core_ac.txt v(xcore.va) v(gate)
+noise v(gate) vfb dec 20 10 100k 1
+setplot noise1
+set filetype=binary
+write core_noise.raw
+"""
+    figures = sim.run("core_ac", "core.cir", control, expect=("gate_op",))
+    if abs(figures["gate_op"] - gate_heavy) > 0.05:
+        raise BenchError(f"core AC point has GATE at {figures['gate_op']:.3f} V, not {gate_heavy:.3f} V")
+    data = read_table(sim.folder / "core_ac.txt", 6)
+    frequency = data[:, 0]
+    va = data[:, 1] + 1j * data[:, 2]
+    gate = data[:, 4] + 1j * data[:, 5]
+    response = shaping_response(frequency, va, gate)
+
+    noise = rawfile.read(sim.folder / "core_noise.raw")
+    noise_frequency = noise["frequency"]
+    forward = np.interp(noise_frequency, frequency, np.abs(gate))
+    groups = {}
+    for device, density in device_densities(noise).items():
+        group = device_group(device, netlist)
+        groups[group] = groups.get(group, 0) + density ** 2 / forward ** 2
+    return response, noise_frequency, groups
+
+
+def shaping_response(frequency, va, gate):
+    """A0, mid-band gain, shaping zero, VA pole and gate pole from the core's AC."""
+    amplifier = np.abs(va)
+    follower = np.abs(gate / va)
+    a0 = amplifier[0]
+    mid = float(np.interp(np.log(20e3), np.log(frequency), amplifier))
+    zero = falling_crossing(frequency, amplifier, np.sqrt(2) * mid)
+    va_pole = falling_crossing(frequency[frequency > 20e3], amplifier[frequency > 20e3], mid / np.sqrt(2))
+    follower_dc = float(np.interp(np.log(1e3), np.log(frequency), follower))
+    upper = frequency > 1e3
+    gate_pole = falling_crossing(frequency[upper], follower[upper], follower_dc / np.sqrt(2))
+    if not a0 > 10 * mid:
+        raise BenchError(f"amplifier DC gain {a0:.1f} is not above its mid-band gain {mid:.1f}")
+    return {"amp_dc": a0, "amp_mid": mid, "shaping_zero_hz": zero, "va_pole_hz": va_pole,
+            "gate_pole_hz": gate_pole}
+
+
+def falling_crossing(frequency, magnitude, level):
+    below = np.nonzero((magnitude[:-1] > level) & (magnitude[1:] <= level))[0]
+    if len(below) == 0:
+        raise BenchError(f"response never falls through {level:.3g}")
+    k = below[0]
+    x = np.log([frequency[k], frequency[k + 1]])
+    y = np.log([magnitude[k], magnitude[k + 1]])
+    return float(np.exp(x[0] + (np.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def device_densities(noise):
+    """Each device's total output density: the onoise vectors that are no other's generator."""
+    names = [name for name in noise if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if not names:
+        raise BenchError("the noise run holds no device contributions")
+    totals = {}
+    for name in names:
+        if not any(name.startswith(other + "_") for other in names if other != name):
+            totals[name[len("onoise_"):]] = noise[name]
+    return totals
+
+
+def core_pins(netlist):
+    """Instance name to pin nets, for the extracted core."""
+    pins = {}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "XxRrCc":
+            nets = [word for word in words[1:] if "=" not in word]
+            pins[words[0].lower()] = nets[:-1] if words[0][0] in "Xx" else nets[:2]
+    if not pins:
+        raise BenchError("no subcircuit core in the netlist")
+    return pins
+
+
+def device_group(device, pins):
+    """Group of a noise device name such as n.xcore.x12.nsg13_hv_pmos."""
+    path = device.split(".")
+    if len(path) < 3:
+        return "other"
+    if path[1] == "xbias":
+        return "bias reference"
+    if path[1] == "xpass":
+        return "pass device"
+    if path[1] != "xcore":
+        return "other"
+    nets = pins.get(path[2])
+    if nets is None:
+        raise BenchError(f"noise device {device} is not in the core netlist")
+    return core_group(nets)
+
+
+def offset_sigma(sim, vref, gate_light):
+    """Offset at FB and divider ratio over fixed seeds with the kit's mismatch libraries."""
+    header = sim.header.read_text()
+    offsets, ratios = [], []
+    circuit = (DECKS / "core.cir").read_text() + (DECKS / "divider.cir").read_text().replace(
+        "fb 0 divider", "fbdivider 0 divider")
+    for seed in range(1, SAMPLES + 1):
+        path = sim.folder / f"mismatch_{seed}.spice"
+        path.write_text(mismatch_header(header, seed))
+        control = f"""
+op
+let ratio = v(fbdivider) / v(sense)
+echo "ratio = $&ratio"
+dc vfb {num(vref - 0.15)} {num(vref + 0.15)} 1m
+meas dc fb_light when v(gate)={num(gate_light)} rise=1
+"""
+        figures = sim.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light"),
+                          header=path, options="reltol=1e-4")
+        offsets.append(figures["fb_light"] - vref)
+        ratios.append(figures["ratio"])
+    ratios = np.array(ratios)
+    return float(np.std(offsets, ddof=1)), float(np.std(ratios, ddof=1) / np.mean(ratios))
+
+
+def transistor_load_regulation(sim):
+    """The regulator's own load-regulation deck on the same netlist."""
+    text = (ROOT / "benches" / "dc.sp").read_text()
+    title, body = text.split("\n", 1)
+    path = sim.folder / "regulator_dc.sp"
+    path.write_text(f"{title}\n.include {sim.header}\n.include {sim.netlist}\n{body}")
+    log = sim.folder / "regulator_dc.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=sim.folder, capture_output=True,
+                                text=True, timeout=NGSPICE_MINUTES * 60, env=ngspice_environment())
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"regulator_dc: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    log.write_text(result.stdout + result.stderr)
+    figures = parse_figures(result.stdout)
+    if result.returncode != 0 or "load_reg_mv" not in figures:
+        raise BenchError(f"regulator_dc: no load regulation printed (see {log})")
+    return figures["load_reg_mv"] * 1e-3
+
+
+# MODEL BENCH
+def build(environment):
+    try:
+        folder = Path(environment["SIGNOFF_DIR"])
+        header = environment["SIGNOFF_HEADER"]
+        netlist = environment["SIGNOFF_NETLIST"]
+        vin = float(environment["SIGNOFF_VDD"])
+        vref = float(environment["SIGNOFF_VREF"])
+        corner = environment["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set") from None
+    sim = Simulator(header, netlist, folder, {"vin": vin, "vref": vref, "vout": 1.8, "fb": vref})
+
+    beta, resistance, divider_frequency, divider_density = divider(sim)
+    gates, gm, gds, pass_supply, gate_light = pass_device(sim, vin, 1.8 / resistance)
+    amp_gain, follower_gain, points, fb_light = core_gains(sim, vref, gates, gate_light)
+    supply_gain = core_supply_gain(sim, vin, fb_light)
+    response, noise_frequency, groups = core_response(sim, points[-1], gates[-1], core_pins(netlist))
+    if not np.allclose(noise_frequency, divider_frequency, rtol=1e-6):
+        raise BenchError("core and divider noise runs have different frequencies")
+    groups["divider"] = divider_density
+    sigma, divider_sigma = offset_sigma(sim, vref, gate_light)
+
+    parameters = model.Parameters(
+        corner=corner, vin=vin, beta=beta, divider_resistance=resistance, divider_sigma=divider_sigma,
+        load=LOADS, gate=gates, amp_gain=amp_gain, follower_gain=follower_gain, pass_gm=gm, pass_gds=gds,
+        amp_mid=response["amp_mid"], shaping_zero_hz=response["shaping_zero_hz"],
+        va_pole_hz=response["va_pole_hz"], gate_pole_hz=response["gate_pole_hz"],
+        offset_systematic=fb_light - vref, offset_sigma=sigma,
+        core_supply_gain=supply_gain, pass_supply_gain=pass_supply,
+        noise_frequency=noise_frequency, noise_groups=groups)
+    (folder / "parameters.json").write_text(parameters.to_json())
+    return parameters, response
+
+
+def report(parameters, response, transistor):
+    figures = {}
+    modelled = model.load_regulation(parameters)
+    figures["load_reg_model_mv"] = modelled * 1e3
+    figures["load_reg_transistor_mv"] = transistor * 1e3
+    figures["load_reg_error_mv"] = abs(modelled - transistor) * 1e3
+    figures["line_reg_model_mv"] = model.line_regulation(parameters) * 1e3 * (
+        model.INPUT_RANGE[1] - model.INPUT_RANGE[0])
+    figures["loop_gain_model_db"] = 20 * np.log10(model.loop_gain_dc(parameters, model.LOAD_RANGE[1]))
+    figures["amp_dc_db"] = 20 * np.log10(parameters.amp_gain[-1])
+    figures["amp_ac_dc_db"] = 20 * np.log10(response["amp_dc"])
+    figures["amp_mid"] = parameters.amp_mid
+    figures["shaping_zero_hz"] = parameters.shaping_zero_hz
+    figures["follower_gain"] = parameters.follower_gain[-1]
+    figures["offset_systematic_mv"] = parameters.offset_systematic * 1e3
+    figures["offset_sigma_mv"] = parameters.offset_sigma * 1e3
+    figures["divider_sigma_pct"] = parameters.divider_sigma * 100
+    terms, worst, rss = model.error_budget(parameters)
+    for name, value in terms.items():
+        figures[f"budget_{name}_mv"] = value * 1e3
+    figures["error_worst_mv"] = worst * 1e3
+    figures["error_rss_mv"] = rss * 1e3
+    figures["noise_model_uvrms"] = model.total_noise(parameters) * 1e6
+    for name, value in model.noise_contributors(parameters):
+        figures["noise_" + name.replace(" ", "_") + "_uv"] = value * 1e6
+    return figures
+
+
+def write_noise(parameters, path):
+    groups = model.output_noise(parameters)
+    names = sorted(groups, key=lambda name: -model.integrated_noise(parameters.noise_frequency, groups[name]))
+    total = sum(groups.values())
+    columns = [parameters.noise_frequency, np.sqrt(total)] + [np.sqrt(groups[name]) for name in names]
+    header = " ".join(["frequency_hz", "total"] + [name.replace(" ", "_") for name in names])
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def main():
+    np.seterr(divide="raise", invalid="raise", over="raise")
+    try:
+        parameters, response = build(os.environ)
+        transistor = transistor_load_regulation(Simulator(os.environ["SIGNOFF_HEADER"],
+                                                          os.environ["SIGNOFF_NETLIST"],
+                                                          os.environ["SIGNOFF_DIR"], {}))
+        figures = report(parameters, response, transistor)
+        write_noise(parameters, Path(os.environ["SIGNOFF_DIR"]) / "model_noise.txt")
+    except (BenchError, ValueError, FloatingPointError) as error:
+        sys.exit(f"model bench: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,249 @@
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from shaper import model, modelbench, rawfile
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
+BOLTZMANN = 1.380649e-23
+
+
+def stage(**changes):
+    """A hand-sized regulator: flat gains, a weak-inversion pass device."""
+    load = np.geomspace(1e-4, 50e-3, 40)
+    values = dict(
+        corner="test", vin=3.3, beta=2 / 3, divider_resistance=45e3, divider_sigma=1e-3,
+        load=load, gate=2.8 - 0.05 * np.log(load / 1e-4), amp_gain=np.full(40, 3000.0),
+        follower_gain=np.full(40, 1.0), pass_gm=(load + 40e-6) / 0.035, pass_gds=np.full(40, 1e-12),
+        amp_mid=10.0, shaping_zero_hz=200.0, va_pole_hz=200e3, gate_pole_hz=20e6,
+        offset_systematic=-0.3e-3, offset_sigma=4e-3, core_supply_gain=1.2, pass_supply_gain=1.0,
+        noise_frequency=np.geomspace(10, 100e3, 81), noise_groups={})
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+# KNOWN ANSWERS
+def test_load_regulation_of_weak_inversion_pass_device():
+    # dV = integral of dI / (beta A gm) with gm = (I + 40 uA) / (n Ut)
+    p = stage()
+    expected = 0.035 / (2 / 3 * 3000) * math.log((50e-3 + 40e-6) / (1e-4 + 40e-6))
+    assert model.load_regulation(p) == pytest.approx(expected, rel=1e-3)
+
+
+def test_load_regulation_halves_with_twice_the_gain():
+    low = model.load_regulation(stage())
+    high = model.load_regulation(stage(amp_gain=np.full(40, 6000.0)))
+    assert high == pytest.approx(low / 2, rel=1e-3)
+
+
+def test_loop_gain_dc_by_hand():
+    p = stage(pass_gds=np.full(40, 1e-3))
+    gm = (50e-3 + 40e-6) / 0.035
+    expected = 2 / 3 * 3000 * gm / (1e-3 + 1 / 45e3)
+    assert model.loop_gain_dc(p, 50e-3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_line_regulation_sign():
+    # the core lifts GATE faster than the pass device needs, so the output falls
+    p = stage()
+    assert model.line_regulation(p) == pytest.approx((1.0 - 1.2) / (2 / 3 * 3000), rel=1e-6)
+    assert model.line_regulation(stage(core_supply_gain=0.8)) > 0
+
+
+def test_forward_response_asymptotes():
+    p = stage()
+    assert abs(model.forward_response(p, 1e-6)) == pytest.approx(3000, rel=1e-4)
+    # between the zero and the VA pole the gain is the mid-band gain
+    assert abs(model.forward_response(p, 20e3)) == pytest.approx(10, rel=0.02)
+    assert abs(model.forward_response(p, 200.0)) == pytest.approx(10 * math.sqrt(2), rel=0.02)
+
+
+def test_noise_transfer_ends():
+    p = stage()
+    assert model.noise_transfer(p, 10.0) == pytest.approx(1.5, rel=1e-3)
+    gain = abs(model.loop_gain(p, 10e6))
+    assert gain < 0.1
+    assert model.noise_transfer(p, 10e6) == pytest.approx(gain / (2 / 3), rel=0.1)
+
+
+def test_integrated_white_and_flicker_noise():
+    frequency = np.geomspace(10, 100e3, 41)
+    white = np.full(41, 1e-16)
+    assert model.integrated_noise(frequency, white) == pytest.approx(math.sqrt(1e-16 * (100e3 - 10)), rel=1e-9)
+    flicker = 1e-14 * 10 / frequency
+    assert model.integrated_noise(frequency, flicker) == pytest.approx(math.sqrt(1e-13 * math.log(1e4)), rel=1e-9)
+
+
+def test_error_budget_by_hand():
+    p = stage()
+    terms, worst, rss = model.error_budget(p)
+    assert terms["systematic_offset"] == pytest.approx(0.3e-3 * 1.5)
+    assert terms["offset_mismatch"] == pytest.approx(3 * 4e-3 * 1.5)
+    assert terms["divider_mismatch"] == pytest.approx(3 * 1e-3 * 1.8)
+    assert terms["line_regulation"] == pytest.approx(0.2 / 2000 * 1.1)
+    assert worst == pytest.approx(sum(terms.values()))
+    assert rss == pytest.approx(math.sqrt(sum(value ** 2 for value in terms.values())))
+    assert rss < worst
+
+
+def test_case_of_a_corner_run():
+    # parameters written by the model bench at ff_hot, with its printed figures
+    p = model.read_parameters(CASES / "parameters_ff_hot.json")
+    assert model.load_regulation(p) * 1e3 == pytest.approx(0.52348, rel=1e-4)
+    assert model.total_noise(p) * 1e6 == pytest.approx(129.29, rel=1e-4)
+    assert model.error_budget(p)[2] * 1e3 == pytest.approx(23.117, rel=1e-4)
+
+
+# LARGEST CONTRIBUTORS, BOTH ORDERS
+@pytest.mark.parametrize("order", [("sinks", "tails"), ("tails", "sinks")])
+def test_contributors_ranked_in_either_order(order):
+    frequency = np.geomspace(10, 100e3, 41)
+    densities = {"sinks": np.full(41, 4e-16), "tails": np.full(41, 1e-16)}
+    p = stage(noise_frequency=frequency, noise_groups={name: densities[name] for name in order})
+    ranked = model.noise_contributors(p)
+    assert [name for name, _ in ranked] == ["sinks", "tails"]
+    assert ranked[0][1] == pytest.approx(2 * ranked[1][1], rel=1e-9)
+
+
+# MISSING AND GARBLED INPUT
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.read_parameters(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text((CASES / "parameters_ff_hot.json").read_text()[:500])
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+
+
+@pytest.mark.parametrize("change", [{"beta": None}, {"amp_gain": [1.0, 2.0]}, {"offset_sigma": float("nan")},
+                                    {"shaping": 1.0}, {"beta": 1.5}])
+def test_bad_parameter_fails(tmp_path, change):
+    data = json.loads((CASES / "parameters_ff_hot.json").read_text())
+    for key, value in change.items():
+        if value is None:
+            del data[key]
+        else:
+            data[key] = value
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+
+
+def test_noise_outside_the_band_fails():
+    frequency = np.geomspace(100, 100e3, 31)
+    with pytest.raises(ValueError):
+        model.integrated_noise(frequency, np.full(31, 1e-16))
+
+
+def test_load_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        model.load_regulation(stage(), light=1e-5)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_table(tmp_path / "absent.txt", 2)
+    (tmp_path / "garbled.txt").write_text((CASES / "garbled_table.txt").read_text())
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_table(tmp_path / "garbled.txt", 2)
+    (tmp_path / "short.txt").write_text("1 2 3\n4 5 6\n7 8 9\n")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.read_table(tmp_path / "short.txt", 2)
+
+
+def test_figures_missing_from_ngspice_output_fail():
+    figures = modelbench.parse_figures((CASES / "ngspice_output.txt").read_text())
+    assert figures == {"ratio": pytest.approx(0.666902), "resistance": pytest.approx(45916.1)}
+    modelbench.require(figures, ("ratio",), "divider")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.require(figures, ("ratio", "gate_op"), "divider")
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency\n"
+                     b"\t1\tonoise_spectrum\tvoltage\nBinary:\n" + bytes(16))
+    with pytest.raises(ValueError):
+        rawfile.read(path)
+    path.write_text("not a raw file\n")
+    with pytest.raises(ValueError):
+        rawfile.read(path)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed to write a raw file")
+def test_resistor_noise_from_a_raw_file(tmp_path):
+    # 1 kOhm and 9 kOhm in series to ground: each adds 4kTR scaled by its divider
+    deck = (CASES / "two_resistors.cir").read_text()
+    (tmp_path / "two_resistors.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "two_resistors.cir"], cwd=tmp_path, check=True, capture_output=True)
+    noise = rawfile.read(tmp_path / "noise.raw")
+    devices = modelbench.device_densities(noise)
+    assert set(devices) == {"r1", "r2"}
+    temperature = 300.15
+    top = math.sqrt(4 * BOLTZMANN * temperature * 1e3) * 0.9
+    bottom = math.sqrt(4 * BOLTZMANN * temperature * 9e3) * 0.1
+    assert devices["r1"][0] == pytest.approx(top, rel=1e-3)
+    assert devices["r2"][0] == pytest.approx(bottom, rel=1e-3)
+
+
+# DEVICE GROUPS
+@pytest.mark.parametrize("pins, group", [
+    (["xamp_fold1", "FB", "xamp_tail1", "xamp_tail1"], "input pair"),
+    (["xamp_tail2", "xamp_refslow", "xamp_fold2", "xamp_tail2"], "input pair"),
+    (["xamp_tail1", "IBN", "VIN", "VIN"], "tails"),
+    (["VIN", "IBN", "xamp_tail2", "VIN"], "tails"),
+    (["xamp_tail2", "xamp_tail1", "VSS"], "degeneration"),
+    (["VSS", "xamp_nbias", "xamp_fold2", "VSS"], "sinks"),
+    (["va", "xamp_ncasc", "xamp_fold2", "VSS"], "cascodes"),
+    (["va", "xamp_mirror", "VIN", "VIN"], "mirror"),
+    (["xamp_shape", "xamp_mirror"], "shaping"),
+    (["xamp_refslow", "VREF", "VSS"], "soft start"),
+    (["xamp_arefd", "xamp_refslow", "xamp_atail", "VSS"], "detector"),
+    (["GATE", "va", "xbuffer_x", "GATE"], "buffer"),
+    (["xamp_nbias", "xamp_nbias", "VSS", "VSS"], "core bias"),
+])
+def test_core_groups(pins, group):
+    assert modelbench.core_group(pins) == group
+
+
+def test_unknown_core_device_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.device_group("n.xcore.x999.nsg13_hv_pmos", {"x1": ["a", "b", "c", "d"]})
+
+
+# HEADER AND CROSSINGS
+def test_mismatch_header():
+    header = (FIXTURES / "header_ss_cold.spice").read_text()
+    text = modelbench.mismatch_header(header, 7)
+    assert "cornerMOShv.lib mos_ss_mismatch" in text
+    assert "cornerRES.lib res_wcs_mismatch" in text
+    assert "cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=7" in text and ".option seed=1" not in text
+    with pytest.raises(modelbench.BenchError):
+        modelbench.mismatch_header(".temp 27\n", 1)
+
+
+def test_rising_and_falling_crossings():
+    x = np.linspace(0, 4, 5)
+    up_down = np.array([0.0, 2.0, 4.0, 2.0, 0.0])
+    assert modelbench.crossing(x, up_down, 3.0) == pytest.approx(1.5)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.crossing(x[:3], up_down[2::-1], 3.0)
+
+    # a pole at 10 Hz, read in log-log: 1/sqrt(10) of the DC level falls at 31.6 Hz
+    frequency = np.array([1.0, 10.0, 100.0, 1000.0])
+    magnitude = np.array([100.0, 100.0, 10.0, 1.0])
+    assert modelbench.falling_crossing(frequency, magnitude, 100 / math.sqrt(10)) == pytest.approx(
+        math.sqrt(1000), rel=1e-9)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.falling_crossing(frequency, magnitude[::-1], 50.0)
