@@ -5,7 +5,9 @@ each configuration named, names each row by its text in signoff/NAME.toml, and r
 '.. begin table NAME' and '.. end table NAME' in the datasheet. A row that
 signoff/NAME.limits.toml does not hold is marked as the project's own. The
 README gets the same rows, shorter, between '<!-- begin table NAME -->' and
-'<!-- end table NAME -->'.
+'<!-- end table NAME -->'. Each row names its source, the model or the
+netlists its bench simulates. Where the run has a model bench, its figures at
+the three corners replace the '.. begin table model' block.
 """
 import json
 import re
@@ -25,8 +27,8 @@ class TableError(Exception):
 
 # READING
 
-def configuration_rows(name):
-    """Every [[spec]] row of signoff/NAME.toml and its included limits, as (name, about)."""
+def configuration_rows(name, figures=False):
+    """Every [[spec]] row of signoff/NAME.toml and its included limits, as (name, about), or with its figure."""
     rows = []
     path = ROOT / "signoff" / f"{name}.toml"
     try:
@@ -37,6 +39,8 @@ def configuration_rows(name):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read {path} or its includes: {error}") from None
     rows += configuration.get("spec", [])
+    if figures:
+        return [(row["name"], row.get("about", ""), row["figure"]) for row in rows]
     return [(row["name"], row.get("about", "")) for row in rows]
 
 
@@ -82,10 +86,33 @@ def locked_names(name):
     return {row["name"] for row in limits.get("spec", [])}
 
 
-def list_table(rows, locked):
+def sources(name):
+    """Where each row's figure comes from: the model, or the netlists that its bench simulates."""
+    path = ROOT / "signoff" / f"{name}.toml"
+    try:
+        configuration = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    cells = configuration.get("cell", [])
+    drawn = [cell["name"] for cell in cells if "layout" in cell]
+    schematic = [cell["name"] for cell in cells if "layout" not in cell]
+    if drawn and schematic:
+        netlists = f"extracted {', '.join(drawn)}, schematic {', '.join(schematic)}"
+    elif drawn:
+        netlists = "extracted layout"
+    else:
+        netlists = "schematic"
+    commands = {bench["name"] for bench in configuration.get("bench", []) if "command" in bench}
+    result = {}
+    for row_name, _, figure in configuration_rows(name, figures=True):
+        result[row_name] = "model" if figure.split(".")[0] in commands else netlists
+    return result
+
+
+def list_table(rows, locked, source):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Worst", "     - Range", "     - Where (worst)",
-             "     - Status"]
+             "     - Source", "     - Status"]
     for row in rows:
         unit = row["Unit"]
         span = f"{row['Least']} to {row['Greatest']} {unit}" if row["Least"] else ""
@@ -95,16 +122,85 @@ def list_table(rows, locked):
                   f"     - {row['Worst']} {unit}",
                   f"     - {span}",
                   f"     - {row['Where']}",
+                  f"     - {source[row['Name']]}",
                   f"     - {row['Status']}"]
     return "\n".join(lines)
 
 
-def markdown_table(rows, locked):
-    lines = ["| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+def markdown_table(rows, locked, source):
+    lines = ["| Row | Limit | Worst | Unit | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         mark = "" if row["Name"] in locked else " (project)"
         lines.append(f"| {row['Name']}{mark} | {row['Limit']} | {row['Worst']} | {row['Unit']} "
-                     f"| {row['Where']} | {row['Status']} |")
+                     f"| {row['Where']} | {source[row['Name']]} | {row['Status']} |")
+    return "\n".join(lines)
+
+
+# MODEL FIGURES
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODEL_FIGURES = [
+    ("amp_dc_db", "Amplifier DC gain FB to VA at 50 mA (dB)"),
+    ("amp_mid", "Amplifier mid-band gain"),
+    ("shaping_zero_hz", "Shaping zero (Hz)"),
+    ("follower_gain", "Follower gain VA to GATE at 50 mA"),
+    ("loop_gain_model_db", "DC loop gain at 50 mA, ideal current load (dB)"),
+    ("offset_systematic_mv", "Systematic offset at FB, 1 mA (mV)"),
+    ("offset_sigma_mv", "Offset sigma at FB, 30 seeds (mV)"),
+    ("divider_sigma_pct", "Divider ratio sigma, 30 seeds (%)"),
+    ("load_reg_model_mv", "Load regulation 0.1 to 50 mA, model (mV)"),
+    ("load_reg_transistor_mv", "Load regulation 0.1 to 50 mA, transistors (mV)"),
+    ("load_reg_error_mv", "Model less transistors (mV)"),
+    ("line_reg_model_mv", "Line regulation 2.5 to 3.6 V at 1 mA, model (mV)"),
+    ("budget_systematic_offset_mv", "Budget: systematic offset at the output (mV)"),
+    ("budget_offset_mismatch_mv", "Budget: offset mismatch, 3 sigma (mV)"),
+    ("budget_divider_mismatch_mv", "Budget: divider mismatch, 3 sigma (mV)"),
+    ("budget_load_regulation_mv", "Budget: load regulation (mV)"),
+    ("budget_line_regulation_mv", "Budget: line regulation (mV)"),
+    ("error_worst_mv", "Output error, worst case (mV)"),
+    ("error_rss_mv", "Output error, root sum of squares (mV)"),
+    ("noise_model_uvrms", "Output noise 10 Hz to 100 kHz at 50 mA, model (uV)"),
+]
+FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+
+
+def bench_figures(path):
+    """The 'name = number' lines that a bench printed."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def model_table(folder):
+    """Block figures, error budget and noise contributors of the model bench, with the noise bench beside them."""
+    runs = {corner: bench_figures(folder / "spec" / "model" / corner / "command.log") for corner in MODEL_CORNERS}
+    noise = {}
+    for corner in MODEL_CORNERS:
+        figures = bench_figures(folder / "spec" / "noise" / f"{corner}_iload_0.05" / "run.log")
+        if "noise_uvrms" not in figures:
+            raise TableError(f"the noise bench printed no noise_uvrms at {corner}")
+        noise[corner] = figures["noise_uvrms"]
+    rows = list(MODEL_FIGURES) + [("noise_bench", "Output noise, .noise of the regulator (uV)")]
+    contributors = sorted({name for figures in runs.values() for name in figures
+                           if name.startswith("noise_") and name.endswith("_uv")},
+                          key=lambda name: -runs["tt"].get(name, 0))
+    rows += [(name, f"Noise of the {name[6:-3].replace('_', ' ')} at the output (uV)") for name in contributors
+             if runs["tt"].get(name, 0) >= 1]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in MODEL_CORNERS]
+    for name, label in rows:
+        lines.append(f"   * - {label}")
+        for corner in MODEL_CORNERS:
+            value = noise[corner] if name == "noise_bench" else runs[corner].get(name)
+            if value is None:
+                raise TableError(f"the model bench printed no {name} at {corner}")
+            lines.append(f"     - {value:.4g}")
     return "\n".join(lines)
 
 
@@ -125,11 +221,14 @@ def main(argv=None):
         datasheet, readme = DATASHEET.read_text(), README.read_text()
         for name in names:
             verdict, rows = read_rows(ROOT / "build" / "signoff" / name, configuration_rows(name))
-            locked = locked_names(name)
-            datasheet = replace_block(datasheet, name, list_table(rows, locked))
-            readme = replace_block(readme, name, markdown_table(rows, locked),
+            locked, source = locked_names(name), sources(name)
+            datasheet = replace_block(datasheet, name, list_table(rows, locked, source))
+            readme = replace_block(readme, name, markdown_table(rows, locked, source),
                                    ("<!-- begin table {} -->", "<!-- end table {} -->"))
             print(f"{name}: {len(rows)} rows, verdict {verdict}")
+            if (ROOT / "build" / "signoff" / name / "spec" / "model").is_dir():
+                datasheet = replace_block(datasheet, "model", model_table(ROOT / "build" / "signoff" / name))
+                print(f"{name}: model figures at {', '.join(MODEL_CORNERS)}")
     except (TableError, OSError) as error:
         print(f"datasheet_table: error: {error}", file=sys.stderr)
         return 1

@@ -100,3 +100,39 @@ def test_sources_of_the_regulator_rows():
 
 def test_sources_of_the_drawn_core():
     assert set(datasheet_table.sources("core").values()) == {"extracted layout"}
+
+
+def write_model_run(folder, corners=("tt", "ss_cold", "ff_hot"), drop=None):
+    for corner in corners:
+        lines = [f"{name} = {k + 1}.5" for k, (name, _) in enumerate(datasheet_table.MODEL_FIGURES)
+                 if name != drop]
+        lines += ["noise_tails_uv = 70", "noise_sinks_uv = 72", "noise_other_uv = 3e-07", "garbled = x1"]
+        (folder / "spec" / "model" / corner).mkdir(parents=True)
+        (folder / "spec" / "model" / corner / "command.log").write_text("\n".join(lines) + "\n")
+        (folder / "spec" / "noise" / f"{corner}_iload_0.05").mkdir(parents=True)
+        (folder / "spec" / "noise" / f"{corner}_iload_0.05" / "run.log").write_text("noise_uvrms = 117.2\n")
+
+
+def test_model_table(tmp_path):
+    write_model_run(tmp_path)
+    table = datasheet_table.model_table(tmp_path).splitlines()
+    assert table[3:7] == ["   * - Figure", "     - tt", "     - ss_cold", "     - ff_hot"]
+    assert "   * - Output error, root sum of squares (mV)" in table
+    index = table.index("   * - Output noise, .noise of the regulator (uV)")
+    assert table[index + 1] == "     - 117.2"
+    # contributors by size, the negligible one left out
+    sinks = table.index("   * - Noise of the sinks at the output (uV)")
+    assert table.index("   * - Noise of the tails at the output (uV)") == sinks + 4
+    assert not any("other" in line for line in table)
+
+
+def test_model_table_missing_figure_fails(tmp_path):
+    write_model_run(tmp_path, drop="error_rss_mv")
+    with pytest.raises(datasheet_table.TableError, match="no error_rss_mv"):
+        datasheet_table.model_table(tmp_path)
+
+
+def test_model_table_missing_corner_fails(tmp_path):
+    write_model_run(tmp_path, corners=("tt", "ff_hot"))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.model_table(tmp_path)
