@@ -1,4 +1,4 @@
-* LDO undershoot for a 1 to 50 mA step in 1 us
+* LDO undershoot and settling for a 1 to 50 mA step in 1 us, held 5 ms, and the release
 .include $ROOT/cells/ldo.spice
 
 * SUPPLY AND REFERENCE
@@ -15,7 +15,8 @@ xldo vin vref vout vout 0 ldo
 * 0.1 ohm ESR and no bypass
 cout vout esrnode 4.7u
 resr esrnode 0 0.1
-iout vout 0 pwl(0 1m 20u 1m 21u 50m)
+* 50 mA from 21 us to 5.021 ms, then 1 mA for 5 ms
+iout vout 0 pwl(0 1m 20u 1m 21u 50m 5.021m 50m 5.022m 1m)
 
 * REFERENCE CURRENT READOUT
 * A replica of the lower rppd half of the reference sits at copies of its end
@@ -28,6 +29,9 @@ vreplica replicasense replicabottom 0
 * OPERATING POINT HINTS AND SOLVER OPTIONS
 .include $ROOT/benches/regulator.inc
 
+* SAVED VECTORS
+.save all @iout[current]
+
 .control
 set num_threads=1
 op
@@ -37,6 +41,16 @@ if ibias_ua > 0.1
   set biasok = 1
 end
 
+* FINAL VALUES
+* Final values are the DC outputs at 1 and 50 mA, as the shaping pair still moves at the end of a hold.
+set wr_singlescale
+set wr_vecnames
+dc iout 1m 50m 49m
+wrdata load_step_dc.txt v(vout)
+
+* UNDERSHOOT
+* The undershoot keeps a run of its own in 10 ns steps, because the coarse steps
+* of the long run below move it by up to 0.1 mV.
 tran 10n 200u
 meas tran vbefore find v(vout) at=19u
 meas tran vlow min v(vout) from=20u to=200u
@@ -54,5 +68,10 @@ else
     echo "undershoot_mv = $&undershoot"
   end
 end
+
+* HOLD AND RELEASE
+tran 10n 10.022m 0 2u
+let iload = @iout[current]
+wrdata load_step.txt v(vout) iload
 .endc
 .end
