@@ -43,6 +43,10 @@ set vout_op = $&vout_op
 
 noise v(vout) vsupply dec 20 10 100k
 setplot noise1
+* output noise density against frequency, for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 let density_100 = onoise_spectrum[20] * 1e9
 let density_10k = onoise_spectrum[60] * 1e9
 echo "density_100hz_nv = $&density_100"

@@ -44,6 +44,10 @@ set vout_op = $&vout_op
 ac dec 20 10 10meg
 let rejection = -db(v(vout) / v(vin))
 let gate_follow = mag(v(xldo.gate) / v(vin))
+* rejection against frequency, for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 meas ac psrr_1k find rejection at=1k
 meas ac gate_vin_1k find gate_follow at=1k
 meas ac psrr_100k find rejection at=100k
