@@ -42,5 +42,13 @@ echo "dip_peak_v = $&dip_peak"
 echo "dip_vout_v = $&dip_read"
 echo "first_peak_v = $&first_peak"
 echo "first_vout_v = $&first_read"
+
+* outputs and inputs of both starts against time, for the datasheet plot
+* Six digits are enough for the plot and keep the file well under 1 MB. They
+* are set after the last echo, because numdgt also sets the printed digits.
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata restart.txt v(vout) v(vin) v(lateout) v(latevin)
 .endc
 .end

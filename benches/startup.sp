@@ -54,5 +54,13 @@ else
     echo "ibias_ua = $&ibias_read"
   end
 end
+
+* output and input against time, for the datasheet plot
+* Six digits are enough for the plot and keep the file well under 1 MB. They
+* are set after the last echo, because numdgt also sets the printed digits.
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata startup.txt v(vout) v(vin)
 .endc
 .end
