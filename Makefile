@@ -58,8 +58,13 @@ layout: $(VENV)/installed
 	$(PYTHON) layout/core.py
 
 # DATASHEET PLOTS
+# PLOT_RUN is the spec folder of a finished sign-off run, and PLOT_LABEL names that run on every figure.
+PLOT_RUN ?= build/signoff/ldo/spec
+PLOT_LABEL ?= local run, commit $(shell git rev-parse --short HEAD)
+PLOT_OPTIONS ?=
+
 plots: layout
-	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py
+	PYTHONPATH=. $(PYTHON) scripts/plot_curves.py --spec $(PLOT_RUN) --run "$(PLOT_LABEL)" $(PLOT_OPTIONS)
 	$(PYTHON) layout/plot.py
 
 clean:

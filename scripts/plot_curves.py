@@ -1,10 +1,6 @@
-"""Bode plot of the loop gain and load-regulation curves for the datasheet.
-
-Runs the stability and dc benches through `signoff sim` and writes PNG files
-into doc/. Every figure names the corner and operating point it was run at.
-"""
-import subprocess
+import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,82 +8,327 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from shaper import loopgain
+from shaper import loopgain, settling
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/ldo.toml"
-LOOP_POINTS = [
-    ("tt", {"vdd": 2.5, "iload": 0.05, "esr": 1, "cbyp": 2.2e-7}),
-    ("ss_cold", {"vdd": 3.6, "iload": 0.05, "esr": 0, "cbyp": 0}),
-    ("tt", {"vdd": 2.5, "iload": 0, "esr": 0, "cbyp": 2.2e-6}),
-]
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = [corner["name"] for corner in
+           tomllib.loads((ROOT / "signoff" / "ldo.limits.toml").read_text())["corner"]]
+DPI = 85
+MODEL_NOISE = Path("model") / "tt" / "model_noise.txt"
+MODEL_COLUMNS = ["frequency_hz", "total"]
+GROUPS_SHOWN = 3
 
 
-def simulate(bench, corner, values):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
-    for name, value in values.items():
-        command += ["--at", f"{name}={value}"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"plot_curves: {' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    runs = sorted((ROOT / "build" / "signoff" / f"ldo.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
-    if len(runs) != 1:
-        sys.exit(f"plot_curves: expected one run folder for {bench} at {corner}, found {len(runs)}")
-    return runs[0]
+class PlotError(Exception):
+    pass
 
 
-def label(corner, values):
-    return corner + ", " + ", ".join(f"{name}={value:g}" for name, value in values.items())
+# RUN FOLDERS
+
+def parse_point(name, corners=CORNERS):
+    """Corner and parameters of a run folder named CORNER[_NAME_VALUE...]."""
+    matching = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
+    if not matching:
+        raise PlotError(f"run folder {name} does not start with a corner of {', '.join(corners)}")
+    corner = max(matching, key=len)
+
+    words = name[len(corner) + 1:].split("_") if name != corner else []
+    if len(words) % 2:
+        raise PlotError(f"run folder {name} is not CORNER followed by NAME_VALUE pairs")
+    values = {}
+    for key, value in zip(words[::2], words[1::2]):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise PlotError(f"run folder {name}: {key} has no number, but {value}") from None
+    return corner, values
 
 
-# LOOP GAIN
-figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
-for corner, values in LOOP_POINTS:
-    folder = simulate("stability", corner, values)
-    frequency, gain = loopgain.loop_gain(loopgain.read_run(folder / loopgain.VOLTAGE_FILE),
-                                         loopgain.read_run(folder / loopgain.CURRENT_FILE))
-    margin, _, crossing = loopgain.margins(frequency, gain)
-    text = f"{label(corner, values)}: PM {margin:.1f} deg at {crossing / 1e3:.3g} kHz"
-    magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=text)
-    phase.semilogx(frequency, loopgain.unwrapped_phase(gain))
-magnitude.axhline(0, color="grey", linewidth=0.5)
-magnitude.set_ylabel("loop gain (dB)")
-magnitude.set_ylim(-60, 120)
-magnitude.legend(fontsize=7)
-phase.axhline(-180, color="grey", linewidth=0.5)
-phase.set_ylabel("phase (deg)")
-phase.set_xlabel("frequency (Hz)")
-phase.set_ylim(-360, 90)
-figure.suptitle("Loop gain by Tian's method, extracted core")
-figure.tight_layout()
-figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
+def describe(corner, values):
+    return " ".join([corner, *(f"{key}={value:g}" for key, value in values.items())])
 
-# LOAD REGULATION
-figure, axis = plt.subplots(figsize=(7, 4))
-for corner in CORNERS:
-    folder = simulate("dc", corner, {"vdd": 2.5})
-    data = np.loadtxt(folder / "load_regulation.txt")
-    axis.plot(data[:, 0] * 1e3, (data[:, 1] - data[0, 1]) * 1e3, label=f"{corner}, VIN 2.5 V")
-axis.set_xlabel("load current (mA)")
-axis.set_ylabel("output change from 0.1 mA (mV)")
-axis.set_title("Load regulation, extracted core")
-axis.legend()
-figure.tight_layout()
-figure.savefig(ROOT / "doc" / "load_regulation.png", dpi=90)
 
-# OUTPUT AT LOW INPUT
-figure, axis = plt.subplots(figsize=(7, 4))
-for corner in CORNERS:
-    folder = simulate("low_input", corner, {})
-    data = np.loadtxt(folder / "low_input.txt")
-    line, = axis.plot(data[:, 1], data[:, 3], label=f"{corner}, output")
-    axis.plot(data[:, 1], data[:, 5], linestyle="--", color=line.get_color(), label=f"{corner}, GATE")
-axis.plot([1.6, 2.2], [1.6, 2.2], color="grey", linewidth=0.5, label="output = input")
-axis.set_xlim(1.6, 2.6)
-axis.set_xlabel("input (V)")
-axis.set_ylabel("voltage (V)")
-axis.set_title("Output and GATE with the input swept down at 0.1 mA, extracted core")
-axis.legend(fontsize=7)
-figure.tight_layout()
-figure.savefig(ROOT / "doc" / "low_input.png", dpi=90)
+def runs(spec, bench):
+    """Every run of bench as (corner, parameters, folder)."""
+    folder = spec / bench
+    if not folder.is_dir():
+        raise PlotError(f"{folder} is missing, so {spec} is not a finished sign-off run")
+    found = [(*parse_point(path.name), path) for path in sorted(folder.iterdir()) if path.is_dir()]
+    if not found:
+        raise PlotError(f"{folder} holds no runs")
+    return found
+
+
+def run_at(spec, bench, corner, **values):
+    """The one run folder of bench at corner with exactly these parameters."""
+    matches = [path for found_corner, found, path in runs(spec, bench)
+               if found_corner == corner and found.keys() == values.keys()
+               and all(np.isclose(found[key], value, rtol=1e-9, atol=0) for key, value in values.items())]
+    if len(matches) != 1:
+        raise PlotError(f"{spec / bench} has {len(matches)} runs at {describe(corner, values)}, expected one")
+    return matches[0]
+
+
+# TABLES
+
+def read_columns(path, names=None):
+    """Columns of a whitespace table whose first line names them."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    if not lines:
+        raise PlotError(f"{path} is empty")
+
+    header = lines[0].split()
+    missing = [name for name in names or [] if name not in header]
+    if missing:
+        raise PlotError(f"{path}: header '{lines[0].strip()}' has no column {', '.join(missing)}")
+    if len(set(header)) != len(header):
+        raise PlotError(f"{path}: header '{lines[0].strip()}' names a column twice")
+    return dict(zip(header, read_numbers(path, lines[1:], len(header), first_line=2).T))
+
+
+def read_plain(path, count):
+    """Rows of a wrdata file with no header and count columns."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    return read_numbers(path, lines, count, first_line=1)
+
+
+def read_numbers(path, lines, count, first_line):
+    rows = []
+    for number, line in enumerate(lines, start=first_line):
+        fields = line.split()
+        if len(fields) != count:
+            raise PlotError(f"{path}:{number}: {len(fields)} columns, expected {count}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: unparsable line '{line.strip()}'") from None
+    if len(rows) < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path}: a value is not finite")
+    return data
+
+
+# ARITHMETIC
+
+def worst_by_corner(points):
+    """The point of least phase margin at each corner, from (corner, margin, ...) tuples."""
+    worst = {}
+    for point in points:
+        if point[0] not in worst or point[1] < worst[point[0]][1]:
+            worst[point[0]] = point
+    return worst
+
+
+def largest_groups(table, count=GROUPS_SHOWN):
+    """The contributor columns of a model table with the most noise power over its band."""
+    frequency = table["frequency_hz"]
+    groups = [name for name in table if name not in MODEL_COLUMNS]
+    if not groups:
+        raise PlotError("the model noise table has no contributor columns beside frequency_hz and total")
+    power = {name: np.trapezoid(table[name] ** 2, frequency) for name in groups}
+    return sorted(groups, key=lambda name: power[name], reverse=True)[:count]
+
+
+# FIGURES
+
+def finish(figure, title, run, path):
+    figure.suptitle(f"{title}\n{run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    return path
+
+
+def plot_loop_gain(spec, run, out):
+    points = []
+    for corner, values, folder in runs(spec, "stability"):
+        try:
+            frequency, gain = loopgain.loop_gain(
+                loopgain.read_run(folder / loopgain.VOLTAGE_FILE),
+                loopgain.read_run(folder / loopgain.CURRENT_FILE))
+            margin, _, crossing = loopgain.margins(frequency, gain)
+        except loopgain.LoopGainError as error:
+            raise PlotError(f"{folder}: {error}") from None
+        points.append((corner, margin, crossing, values, frequency, gain))
+    worst = worst_by_corner(points)
+
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
+    for corner in CORNERS:
+        if corner not in worst:
+            raise PlotError(f"{spec / 'stability'} has no run at {corner}")
+        _, margin, crossing, values, frequency, gain = worst[corner]
+        text = f"{describe(corner, values)}: PM {margin:.1f} deg at {crossing:.3g} Hz"
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=text)
+        phase.semilogx(frequency, loopgain.unwrapped_phase(gain))
+    magnitude.axhline(0, color="grey", linewidth=0.5)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_ylim(-60, 120)
+    magnitude.legend(fontsize=7)
+    phase.axhline(-180, color="grey", linewidth=0.5)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylim(-360, 90)
+    return finish(figure, "Loop gain by Tian's method, least phase margin at each corner", run,
+                  out / "loop_gain.png")
+
+
+def plot_load_regulation(spec, run, out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for vdd, style in ((2.5, "-"), (3.6, "--")):
+        for number, corner in enumerate(CORNERS):
+            data = read_plain(run_at(spec, "dc", corner, vdd=vdd) / "load_regulation.txt", 2)
+            axis.plot(data[:, 0] * 1e3, (data[:, 1] - data[0, 1]) * 1e3, style, color=f"C{number}",
+                      label=f"{corner}, VIN {vdd:g} V")
+    axis.set_xlabel("load current (mA)")
+    axis.set_ylabel("output change from 0.1 mA (mV)")
+    axis.legend(fontsize=7)
+    return finish(figure, "Load regulation", run, out / "load_regulation.png")
+
+
+def plot_load_step(spec, run, out):
+    figure, (output, load) = plt.subplots(2, 1, sharex=True, figsize=(7, 5),
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    for corner in CORNERS:
+        folder = run_at(spec, "load_step", corner, vdd=2.5)
+        try:
+            time, vout, current = settling.read_waveform(folder / settling.WAVEFORM_FILE)
+            figures = settling.measure(folder)
+        except settling.SettlingError as error:
+            raise PlotError(f"{folder}: {error}") from None
+        text = (f"{corner}: within 2 mV {figures['settling_ms']:.2f} ms after the step, "
+                f"{figures['release_overshoot_mv']:.0f} mV over on release")
+        output.plot(time * 1e3, vout, label=text)
+        load.plot(time * 1e3, current * 1e3)
+    output.set_ylabel("output (V)")
+    output.legend(fontsize=7)
+    load.set_ylabel("load (mA)")
+    load.set_xlabel("time (ms)")
+    return finish(figure, "Load step of 1 to 50 mA in 1 us, 5 ms hold and release, "
+                  "0.1 ohm ESR, VIN 2.5 V", run, out / "load_step.png")
+
+
+def plot_psrr(spec, run, out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for corner in CORNERS:
+        table = read_columns(run_at(spec, "psrr", corner, iload=0.05, vdd=2.5) / "psrr.txt",
+                             ["frequency", "rejection"])
+        axis.semilogx(table["frequency"], table["rejection"], label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.legend(fontsize=7)
+    return finish(figure, "Supply rejection at 50 mA, VIN 2.5 V", run, out / "psrr.png")
+
+
+def plot_noise(spec, run, out):
+    bench = read_columns(run_at(spec, "noise", "tt", iload=0.05) / "noise_spectrum.txt",
+                         ["frequency", "onoise_spectrum"])
+    model = read_columns(spec / MODEL_NOISE, MODEL_COLUMNS)
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.loglog(bench["frequency"], bench["onoise_spectrum"] * 1e9, color="black",
+                label="noise bench, transistors")
+    axis.loglog(model["frequency_hz"], model["total"] * 1e9, color="C0", label="model, total")
+    for number, name in enumerate(largest_groups(model), start=1):
+        axis.loglog(model["frequency_hz"], model[name] * 1e9, "--", color=f"C{number}",
+                    label=f"model, {name}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    axis.legend(fontsize=7)
+    return finish(figure, "Output noise density at tt, 50 mA, reference excluded", run, out / "noise.png")
+
+
+def plot_startup(spec, run, out):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 4))
+    for axis, ramp in zip(axes, (1e-6, 1e-3)):
+        for number, corner in enumerate(CORNERS):
+            table = read_columns(run_at(spec, "startup", corner, ramp=ramp) / "startup.txt",
+                                 ["time", "v(vout)", "v(vin)"])
+            axis.plot(table["time"] * 1e3, table["v(vout)"], color=f"C{number}", label=f"{corner}, output")
+            axis.plot(table["time"] * 1e3, table["v(vin)"], ":", color=f"C{number}", label=f"{corner}, input")
+        axis.set_title(f"input ramp {ramp * 1e6:g} us", fontsize=8)
+        axis.set_xlabel("time (ms)")
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
+    return finish(figure, "Cold start at 1 mA, input and reference ramped together", run,
+                  out / "startup.png")
+
+
+def plot_restart(spec, run, out):
+    figure, axes = plt.subplots(1, 2, sharey=True, figsize=(8, 4))
+    cases = [(axes[0], "v(vout)", "v(vin)", "input dip to 0 V for 50 us at 4 ms"),
+             (axes[1], "v(lateout)", "v(latevin)", "input at 2 ms, reference already up")]
+    for number, corner in enumerate(CORNERS):
+        table = read_columns(run_at(spec, "restart", corner) / "restart.txt",
+                             ["time", "v(vout)", "v(vin)", "v(lateout)", "v(latevin)"])
+        for axis, output, supply, _ in cases:
+            axis.plot(table["time"] * 1e3, table[output], color=f"C{number}", label=f"{corner}, output")
+            axis.plot(table["time"] * 1e3, table[supply], ":", color=f"C{number}", label=f"{corner}, input")
+    for axis, _, _, title in cases:
+        axis.set_title(title, fontsize=8)
+        axis.set_xlabel("time (ms)")
+    axes[0].set_xlim(3.5, 7.1)
+    axes[1].set_xlim(1.5, 5.1)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
+    return finish(figure, "Restart at 1 mA", run, out / "restart.png")
+
+
+def plot_low_input(spec, run, out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for number, corner in enumerate(CORNERS):
+        # wrdata pairs a sweep column with each vector: input, output, GATE
+        data = read_plain(run_at(spec, "low_input", corner) / "low_input.txt", 6)
+        axis.plot(data[:, 1], data[:, 3], color=f"C{number}", label=f"{corner}, output")
+        axis.plot(data[:, 1], data[:, 5], "--", color=f"C{number}", label=f"{corner}, GATE")
+    axis.plot([1.6, 2.2], [1.6, 2.2], color="grey", linewidth=0.5, label="output = input")
+    axis.set_xlim(1.6, 2.6)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("voltage (V)")
+    axis.legend(fontsize=7)
+    return finish(figure, "Output and GATE with the input swept down at 0.1 mA", run, out / "low_input.png")
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet curves from the run folders of a sign-off run.")
+    parser.add_argument("--spec", type=Path, default=ROOT / "build" / "signoff" / "ldo" / "spec",
+                        help="spec folder of the run (default build/signoff/ldo/spec)")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files (default doc)")
+    parser.add_argument("--run", required=True, help='name of the run, printed on every figure, '
+                        'for example "CI run of commit abc1234"')
+    parser.add_argument("--no-model-noise", action="store_true",
+                        help=f"leave out the noise plot, which needs {MODEL_NOISE} in the run")
+    arguments = parser.parse_args(argv)
+
+    plots = [plot_loop_gain, plot_load_regulation, plot_load_step, plot_psrr, plot_startup,
+             plot_restart, plot_low_input]
+    if arguments.no_model_noise:
+        print("plot_curves: the noise plot is left out (--no-model-noise)")
+    elif not (arguments.spec / MODEL_NOISE).is_file():
+        print(f"plot_curves: error: {arguments.spec / MODEL_NOISE} is missing, so the noise plot "
+              "cannot be made; run with --no-model-noise to leave it out", file=sys.stderr)
+        return 1
+    else:
+        plots.append(plot_noise)
+
+    try:
+        for plot in plots:
+            path = plot(arguments.spec, arguments.run, arguments.out)
+            print(f"plot_curves: wrote {path} ({path.stat().st_size // 1024} kB)")
+    except PlotError as error:
+        print(f"plot_curves: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
