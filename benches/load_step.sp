@@ -49,8 +49,8 @@ dc iout 1m 50m 49m
 wrdata load_step_dc.txt v(vout)
 
 * UNDERSHOOT
-* The undershoot keeps a run of its own in 10 ns steps, because the coarse steps
-* of the long run below move it by up to 0.1 mV.
+* The undershoot keeps a run of its own in 10 ns steps. In one long run with
+* 1 us steps it moved by up to 0.1 mV (ss_cold, 3.6 V).
 tran 10n 200u
 meas tran vbefore find v(vout) at=19u
 meas tran vlow min v(vout) from=20u to=200u
@@ -70,6 +70,7 @@ else
 end
 
 * HOLD AND RELEASE
+* Steps of 2 us read the settling within 0.1% of 1 us ones.
 tran 10n 10.022m 0 2u
 let iload = @iout[current]
 wrdata load_step.txt v(vout) iload
