@@ -54,8 +54,13 @@ review: layout
 	done
 
 # LAYOUT
+# The kit's PCell library preprocesses its modules into fixed names under the
+# temporary folder and deletes them after import, so two copies of the project
+# drawing at once (fault builds run side by side) race for the same files.
+# Each copy therefore draws with a temporary folder of its own.
 layout: $(VENV)/installed
-	$(PYTHON) layout/core.py
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON) layout/core.py
 
 # DATASHEET PLOTS
 # PLOT_RUN is the spec folder of a finished sign-off run, and PLOT_LABEL names that run on every figure.
