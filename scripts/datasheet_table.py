@@ -27,17 +27,20 @@ class TableError(Exception):
 
 # READING
 
+def read_toml(path):
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+
+
 def configuration_rows(name, figures=False):
     """Every [[spec]] row of signoff/NAME.toml and its included limits, as (name, about), or with its figure."""
     rows = []
-    path = ROOT / "signoff" / f"{name}.toml"
-    try:
-        configuration = tomllib.loads(path.read_text())
-        included = configuration.get("include", [])
-        for file in [included] if isinstance(included, str) else included:
-            rows += tomllib.loads((ROOT / file).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path} or its includes: {error}") from None
+    configuration = read_toml(ROOT / "signoff" / f"{name}.toml")
+    included = configuration.get("include", [])
+    for file in [included] if isinstance(included, str) else included:
+        rows += read_toml(ROOT / file).get("spec", [])
     rows += configuration.get("spec", [])
     if figures:
         return [(row["name"], row.get("about", ""), row["figure"]) for row in rows]
@@ -78,21 +81,13 @@ def read_rows(folder, rows_of_configuration):
 # WRITING
 
 def locked_names(name):
-    path = ROOT / "signoff" / f"{name}.limits.toml"
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path}: {error}") from None
+    limits = read_toml(ROOT / "signoff" / f"{name}.limits.toml")
     return {row["name"] for row in limits.get("spec", [])}
 
 
 def sources(name):
     """Where each row's figure comes from: the model, or the netlists that its bench simulates."""
-    path = ROOT / "signoff" / f"{name}.toml"
-    try:
-        configuration = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path}: {error}") from None
+    configuration = read_toml(ROOT / "signoff" / f"{name}.toml")
     cells = configuration.get("cell", [])
     drawn = [cell["name"] for cell in cells if "layout" in cell]
     schematic = [cell["name"] for cell in cells if "layout" not in cell]

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from shaper import loopgain, settling
+from shaper import loopgain, settling, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = [corner["name"] for corner in
@@ -73,10 +73,7 @@ def run_at(spec, bench, corner, **values):
 
 def read_columns(path, names=None):
     """Columns of a whitespace table whose first line names them."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
+    lines = tables.text_lines(path, PlotError)
     if not lines:
         raise PlotError(f"{path} is empty")
 
@@ -86,34 +83,12 @@ def read_columns(path, names=None):
         raise PlotError(f"{path}: header '{lines[0].strip()}' has no column {', '.join(missing)}")
     if len(set(header)) != len(header):
         raise PlotError(f"{path}: header '{lines[0].strip()}' names a column twice")
-    return dict(zip(header, read_numbers(path, lines[1:], len(header), first_line=2).T))
+    return dict(zip(header, tables.numeric_rows(path, lines[1:], len(header), PlotError, first_line=2).T))
 
 
 def read_plain(path, count):
     """Rows of a wrdata file with no header and count columns."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}") from None
-    return read_numbers(path, lines, count, first_line=1)
-
-
-def read_numbers(path, lines, count, first_line):
-    rows = []
-    for number, line in enumerate(lines, start=first_line):
-        fields = line.split()
-        if len(fields) != count:
-            raise PlotError(f"{path}:{number}: {len(fields)} columns, expected {count}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: unparsable line '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: a value is not finite")
-    return data
+    return tables.numeric_rows(path, tables.text_lines(path, PlotError), count, PlotError)
 
 
 # ARITHMETIC

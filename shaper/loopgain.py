@@ -42,6 +42,8 @@ import sys
 
 import numpy as np
 
+from shaper import tables
+
 VOLTAGE_FILE = "loop_voltage.txt"
 CURRENT_FILE = "loop_current.txt"
 VECTORS = ("v(vout)", "v(sense)", "i(vprobe)")
@@ -61,13 +63,7 @@ class LoopGainError(Exception):
 
 def read_run(path):
     """Return the frequency grid and one complex array per probe vector."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LoopGainError(f"cannot read {path}: {error.strerror}") from None
-
-    lines = [line for line in lines if line.strip()]
+    lines = tables.text_lines(path, LoopGainError)
     if not lines:
         raise LoopGainError(f"{path} is empty")
     if lines[0].split() != HEADER:
@@ -75,23 +71,7 @@ def read_run(path):
             f"{path}: header is not '{' '.join(HEADER)}' "
             "(wrdata needs wr_singlescale and wr_vecnames)")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise LoopGainError(
-                f"{path}:{number}: {len(fields)} columns, expected {len(HEADER)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopGainError(f"{path}:{number}: unparsable line '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise LoopGainError(f"{path}: fewer than two frequency points")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        bad = int(np.argmax(~np.all(np.isfinite(data), axis=1))) + 2
-        raise LoopGainError(f"{path}:{bad}: value is not finite")
+    data = tables.numeric_rows(path, lines[1:], len(HEADER), LoopGainError, first_line=2)
 
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shaper import model, rawfile
+from shaper import model, rawfile, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -81,15 +81,20 @@ class Simulator:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, circuit, control, expect=(), **keywords):
-        path = self.deck(name, circuit, control, **keywords)
-        log = self.folder / f"{name}.log"
+    def ngspice(self, name, path):
+        """Runs one deck in the run folder and keeps its output as NAME.log."""
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True,
                                     text=True, timeout=NGSPICE_MINUTES * 60, env=ngspice_environment())
         except subprocess.TimeoutExpired:
             raise BenchError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
-        log.write_text(result.stdout + result.stderr)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        return result
+
+    def run(self, name, circuit, control, expect=(), **keywords):
+        path = self.deck(name, circuit, control, **keywords)
+        log = self.folder / f"{name}.log"
+        result = self.ngspice(name, path)
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log}")
         errors = [line for line in (result.stdout + result.stderr).splitlines()
@@ -129,17 +134,9 @@ def parse_figures(text):
 
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled: {error}") from None
-    if data.shape[0] < 3 or data.shape[1] != columns:
-        raise BenchError(f"{path.name} has shape {data.shape}, expected {columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a value that is not a number")
+    data = tables.numeric_rows(path, tables.text_lines(path, BenchError), columns, BenchError)
+    if data.shape[0] < 3:
+        raise BenchError(f"{Path(path).name} has {data.shape[0]} rows, expected at least 3")
     return data
 
 
@@ -416,21 +413,15 @@ def transistor_load_regulation(sim):
     title, body = text.split("\n", 1)
     path = sim.folder / "regulator_dc.sp"
     path.write_text(f"{title}\n.include {sim.header}\n.include {sim.netlist}\n{body}")
-    log = sim.folder / "regulator_dc.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=sim.folder, capture_output=True,
-                                text=True, timeout=NGSPICE_MINUTES * 60, env=ngspice_environment())
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"regulator_dc: ngspice ran past {NGSPICE_MINUTES} minutes") from None
-    log.write_text(result.stdout + result.stderr)
+    result = sim.ngspice("regulator_dc", path)
     figures = parse_figures(result.stdout)
     if result.returncode != 0 or "load_reg_mv" not in figures:
-        raise BenchError(f"regulator_dc: no load regulation printed (see {log})")
+        raise BenchError(f"regulator_dc: no load regulation printed (see {sim.folder / 'regulator_dc.log'})")
     return figures["load_reg_mv"] * 1e-3
 
 
 # MODEL BENCH
-def build(environment):
+def simulator(environment):
     try:
         folder = Path(environment["SIGNOFF_DIR"])
         header = environment["SIGNOFF_HEADER"]
@@ -440,8 +431,11 @@ def build(environment):
         corner = environment["SIGNOFF_CORNER"]
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from None
-    sim = Simulator(header, netlist, folder, {"vin": vin, "vref": vref, "vout": 1.8, "fb": vref})
+    return Simulator(header, netlist, folder, {"vin": vin, "vref": vref, "vout": 1.8, "fb": vref}), corner
 
+
+def build(sim, corner):
+    vin, vref, netlist = sim.values["vin"], sim.values["vref"], sim.netlist
     beta, resistance, divider_frequency, divider_density = divider(sim)
     gates, gm, gds, pass_supply, gate_light = pass_device(sim, vin, 1.8 / resistance)
     amp_gain, follower_gain, points, fb_light = core_gains(sim, vref, gates, gate_light)
@@ -460,7 +454,7 @@ def build(environment):
         offset_systematic=fb_light - vref, offset_sigma=sigma,
         core_supply_gain=supply_gain, pass_supply_gain=pass_supply,
         noise_frequency=noise_frequency, noise_groups=groups)
-    (folder / "parameters.json").write_text(parameters.to_json())
+    (sim.folder / "parameters.json").write_text(parameters.to_json())
     return parameters, response
 
 
@@ -494,7 +488,7 @@ def report(parameters, response, transistor):
 
 def write_noise(parameters, path):
     groups = model.output_noise(parameters)
-    names = sorted(groups, key=lambda name: -model.integrated_noise(parameters.noise_frequency, groups[name]))
+    names = [name for name, _ in model.noise_contributors(parameters)]
     total = sum(groups.values())
     columns = [parameters.noise_frequency, np.sqrt(total)] + [np.sqrt(groups[name]) for name in names]
     header = " ".join(["frequency_hz", "total"] + [name.replace(" ", "_") for name in names])
@@ -504,12 +498,11 @@ def write_noise(parameters, path):
 def main():
     np.seterr(divide="raise", invalid="raise", over="raise")
     try:
-        parameters, response = build(os.environ)
-        transistor = transistor_load_regulation(Simulator(os.environ["SIGNOFF_HEADER"],
-                                                          os.environ["SIGNOFF_NETLIST"],
-                                                          os.environ["SIGNOFF_DIR"], {}))
+        sim, corner = simulator(os.environ)
+        parameters, response = build(sim, corner)
+        transistor = transistor_load_regulation(sim)
         figures = report(parameters, response, transistor)
-        write_noise(parameters, Path(os.environ["SIGNOFF_DIR"]) / "model_noise.txt")
+        write_noise(parameters, sim.folder / "model_noise.txt")
     except (BenchError, ValueError, FloatingPointError) as error:
         sys.exit(f"model bench: {error}")
     for name, value in figures.items():

@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+from shaper import tables
+
 WAVEFORM_FILE = "load_step.txt"
 FINAL_FILE = "load_step_dc.txt"
 WAVEFORM_HEADER = ["time", "v(vout)", "iload"]
@@ -19,33 +21,13 @@ class SettlingError(Exception):
 
 def read_table(path, header):
     """Return the rows of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle.read().splitlines() if line.strip()]
-    except OSError as error:
-        raise SettlingError(f"cannot read {path}: {error.strerror}") from None
-
+    lines = tables.text_lines(path, SettlingError)
     if not lines:
         raise SettlingError(f"{path} is empty")
     if lines[0].split() != header:
         raise SettlingError(f"{path}: header is not '{' '.join(header)}'")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise SettlingError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise SettlingError(f"{path}:{number}: unparsable line '{line.strip()}'") from None
-    if len(rows) < 2:
-        raise SettlingError(f"{path}: fewer than two rows")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        bad = int(np.argmax(~np.all(np.isfinite(data), axis=1))) + 2
-        raise SettlingError(f"{path}:{bad}: value is not finite")
+    data = tables.numeric_rows(path, lines[1:], len(header), SettlingError, first_line=2)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SettlingError(f"{path}: first column is not increasing")
     return data
