@@ -24,8 +24,16 @@ set num_threads=1
 * VA AT 0.1 AND 50 MA
 dc vva 0 4 2m
 let ipass = i(vdrain)
+* A failed meas leaves its vector as it was, so each one starts from a value
+* that no real crossing can give, and the figures are withheld if one is left.
+set measured = 1
+let va_heavy = -1
+let va_light = -1
 meas dc va_heavy when ipass=50m
 meas dc va_light when ipass=0.1m cross=last
+if va_heavy < 0 or va_light < 0
+  set measured = 0
+end
 set va_heavy_v = $&va_heavy
 set va_light_v = $&va_light
 
@@ -47,7 +55,11 @@ foreach va_point $va_light_v $va_heavy_v
   ac dec 40 1k 10g
   let follow = mag(v(gate)/v(va))
   let gain = follow[0]
+  let f_gate = -1
   meas ac f_gate when follow=gain/sqrt(2)
+  if f_gate < 0
+    set measured = 0
+  end
   let cva = -imag(i(vva)[160])/(2*pi*frequency[160])*1e15
   set gain_v = $&gain
   set f_gate_v = $&f_gate
@@ -66,12 +78,16 @@ end
 if $valid = 0
   echo "buffer: hold still asserted with IBN at its full value"
 else
-  echo "gain_b = $gain_v"
-  echo "vsg_follower_v = $vsg_follower_v"
-  echo "follow_peaking_db = $peak_worst"
-  echo "gate_pole_hz = $f_gate_v"
-  echo "va_cap_ff = $cva_v"
-  echo "ibuf_ua = $ibuf_v"
+  if $measured = 0
+    echo "buffer: a measure found no crossing"
+  else
+    echo "gain_b = $gain_v"
+    echo "vsg_follower_v = $vsg_follower_v"
+    echo "follow_peaking_db = $peak_worst"
+    echo "gate_pole_hz = $f_gate_v"
+    echo "va_cap_ff = $cva_v"
+    echo "ibuf_ua = $ibuf_v"
+  end
 end
 .endc
 .end

@@ -16,8 +16,10 @@ xldo vin vref vout vout 0 ldo
 * OUTPUT NETWORK
 cout vout esrnode 4.7u
 resr esrnode 0 1m
-* 36 ohm draws 50 mA at the regulated output and keeps the operating point well posed
-rload vout 0 36
+* The load is an ideal 50 mA sink that fades out below 0.3 V, so the operating
+* point has no solution with the output driven below ground. It draws exactly
+* 50 mA at the 1% point, where a resistor would read it at 49.5 mA.
+bload vout 0 i = 50m * tanh(v(vout) / 0.1)
 
 * REFERENCE CURRENT READOUT
 * A replica of the lower rppd half of the reference sits at copies of its end

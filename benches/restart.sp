@@ -12,10 +12,14 @@ rref refsource vref 10k
 vlatesupply latesupply 0 pwl(0 0 2m 0 2.001m {vdd})
 rlatesupply latesupply latevin 50m
 clatein latevin 0 1u
+* Each regulator has a reference source of its own, so the soft-start reset of
+* one does not move the other's reference through the shared 10 kOhm.
+vlaterefsource laterefsource 0 pwl(0 0 1u {vref})
+rlateref laterefsource latevref 10k
 
 * REGULATORS
 xldo vin vref vout vout 0 ldo
-xlate latevin vref lateout lateout 0 ldo
+xlate latevin latevref lateout lateout 0 ldo
 
 * OUTPUT NETWORKS
 * 1 mA as a resistor, because a current sink would drive the empty output below ground

@@ -16,9 +16,9 @@ xinfb fold1 FB tail1 tail1 sg13_hv_pmos w=20u l=1u
 xinref fold2 REFSLOW tail2 tail2 sg13_hv_pmos w=20u l=1u
 
 * SOFT START
-* 5 MOhm and 60 pF filter the reference with a 0.3 ms time constant, so at a cold
-* start the output follows a slow reference; the large capacitor keeps its kT/C
-* noise near 8 uV
+* 6 MOhm and 30 pF filter the reference with a 0.18 ms time constant at tt (0.1 to
+* 0.3 ms over the corners), so at a cold start the output follows a slow reference;
+* the large capacitor keeps its kT/C noise near 12 uV
 xrsoft REF REFSLOW VSS rhigh w=0.5u l=50u b=36
 xcsoft1 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft2 REFSLOW VSS cap_cmim w=58u l=58u
@@ -28,7 +28,7 @@ xcsoft5 REFSLOW VSS cap_cmim w=58u l=58u
 xcsoft6 REFSLOW VSS cap_cmim w=58u l=58u
 * Empties the filter while the hold is asserted, so a restart after an input
 * dip, or with the reference up first, starts from a soft reference again.
-* The hold lasts about 1 us; this switch empties 60 pF in well under that.
+* The hold lasts about 1 us; this switch empties 30 pF in well under that.
 xssreset REFSLOW HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * DEGENERATION
