@@ -162,6 +162,27 @@ def margins(frequency, gain):
     return pm, 20 * np.log10(abs(gain[0])), ugf
 
 
+def phase_floor(frequency, gain):
+    """Return (phase_deg, frequency_hz) of the least phase of T where |T| >= 1.
+
+    The unity crossings count at their interpolated phase, so a loop whose
+    phase falls steadily reads the phase at its crossover, PM - 180. A floor
+    at or below -180 deg is a conditionally stable loop.
+    """
+    with np.errstate(divide="ignore"):
+        magnitude = 20 * np.log10(np.abs(gain))
+    phase = unwrapped_phase(gain)
+    candidates = [(margin - 180, ugf) for ugf, margin in crossings(frequency, gain)]
+    above = magnitude >= 0
+    if np.any(above):
+        k = int(np.argmin(np.where(above, phase, np.inf)))
+        candidates.append((phase[k], frequency[k]))
+    if not candidates:
+        raise LoopGainError("loop gain is below unity at every frequency, so it has no phase floor")
+    floor, where = min(candidates)
+    return float(floor), float(where)
+
+
 def regulating(frequency, gain):
     """Refuse a loop whose gain at the lowest frequency is under FLOOR_DB."""
     with np.errstate(divide="ignore"):
@@ -179,7 +200,7 @@ def measure(folder):
     frequency, gain = loop_gain(voltage_run, current_run)
     found = margins(frequency, gain)
     regulating(frequency, gain)
-    return found
+    return found + phase_floor(frequency, gain)
 
 
 # COMMAND LINE
@@ -195,7 +216,7 @@ def main(argv=None):
         return 2
 
     try:
-        pm, dc_gain, ugf = measure(folder)
+        pm, dc_gain, ugf, floor, floor_frequency = measure(folder)
     except LoopGainError as error:
         print(f"loopgain: error: {error}", file=sys.stderr)
         return 1
@@ -203,6 +224,8 @@ def main(argv=None):
     print(f"pm_deg = {pm:.3f}")
     print(f"loop_gain_db = {dc_gain:.3f}")
     print(f"ugf_hz = {ugf:.6g}")
+    print(f"phase_floor_deg = {floor:.3f}")
+    print(f"phase_floor_hz = {floor_frequency:.6g}")
     return 0
 
 

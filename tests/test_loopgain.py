@@ -84,7 +84,8 @@ def run_cli(*arguments, environment=None):
 
 def figures(stdout):
     pairs = re.findall(r"^(\w+) = (\S+)$", stdout, flags=re.M)
-    assert [name for name, _ in pairs] == ["pm_deg", "loop_gain_db", "ugf_hz"], stdout
+    assert [name for name, _ in pairs] == ["pm_deg", "loop_gain_db", "ugf_hz", "phase_floor_deg",
+                                           "phase_floor_hz"], stdout
     return {name: float(value) for name, value in pairs}
 
 
@@ -109,6 +110,9 @@ def test_two_pole_loop_through_ngspice(tmp_path):
     assert measured["pm_deg"] == pytest.approx(pm, abs=1.0)
     assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(DC_GAIN), abs=0.5)
     assert measured["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    # the phase falls steadily, so its floor is the phase at the crossover
+    assert measured["phase_floor_deg"] == pytest.approx(pm - 180, abs=1.0)
+    assert measured["phase_floor_hz"] == pytest.approx(ugf, rel=0.02)
 
 
 def test_positive_feedback_reads_negative_margin(tmp_path):
@@ -120,6 +124,7 @@ def test_positive_feedback_reads_negative_margin(tmp_path):
     assert measured["pm_deg"] == pytest.approx(pm - 180, abs=1.0)
     assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(DC_GAIN), abs=0.5)
     assert measured["ugf_hz"] == pytest.approx(ugf, rel=0.02)
+    assert measured["phase_floor_deg"] == pytest.approx(pm - 360, abs=1.0)
 
 
 def test_fragment_in_docstring_matches_deck():
@@ -172,6 +177,86 @@ def test_worst_of_two_crossings(first_pm, second_pm):
     assert pm == pytest.approx(30.0, abs=0.1)
     worst = x_first if first_pm < second_pm else x_second
     assert ugf == pytest.approx(10 ** worst, rel=0.01)
+
+
+# PHASE FLOOR
+
+def lag_lead(pole_hz, zero_hz, poles, zeros, dc_gain, upper_pole_hz):
+    """T with a pole and a zero of given orders, then one more pole; its phase in closed form."""
+    gain = dc_gain * (1 + 1j * FREQUENCY / zero_hz) ** zeros / (1 + 1j * FREQUENCY / pole_hz) ** poles
+    gain = gain / (1 + 1j * FREQUENCY / upper_pole_hz)
+    phase = np.degrees(zeros * np.arctan(FREQUENCY / zero_hz) - poles * np.arctan(FREQUENCY / pole_hz)
+                       - np.arctan(FREQUENCY / upper_pole_hz))
+    return gain, phase
+
+
+def test_floor_of_a_shaping_dip():
+    # A double pole at 1 Hz and a zero at 100 Hz: the phase, atan(f/z) - 2 atan(f/p),
+    # is least where f^2 = z p (2z - p) / (z - 2p).
+    gain, _ = lag_lead(1.0, 100.0, 2, 1, 1e5, 1e6)
+    least = np.sqrt(100 * (200 - 1) / (100 - 2))
+    expected = np.degrees(np.arctan(least / 100) - 2 * np.arctan(least) - np.arctan(least / 1e6))
+    assert expected == pytest.approx(-163.9, abs=0.1)
+    floor, where = loopgain.phase_floor(FREQUENCY, gain)
+    assert floor == pytest.approx(expected, abs=0.1)
+    assert where == pytest.approx(least, rel=0.07)
+
+
+def test_conditionally_stable_floor_is_below_minus_180():
+    # Three poles at 1 Hz and two zeros at 1 kHz take the phase down to about
+    # -250 deg and back while |T| is far above unity, and the loop crosses over
+    # near 1 MHz with 89 deg of margin. np.angle alone would read +110 deg there.
+    gain, phase = lag_lead(1.0, 1e3, 3, 2, 1e12, 1e8)
+    above = np.abs(gain) >= 1
+    assert phase[above].min() < -240
+    floor, _ = loopgain.phase_floor(FREQUENCY, gain)
+    assert floor == pytest.approx(phase[above].min(), abs=0.01)
+    pm, _, _ = loopgain.margins(FREQUENCY, gain)
+    assert pm == pytest.approx(89.3, abs=0.2)
+
+
+def test_floor_ignores_phase_above_the_crossover():
+    # the phase keeps falling past the crossover, where it must not count
+    gain = 1e3 / ((1 + 1j * FREQUENCY / 10) * (1 + 1j * FREQUENCY / 1e6) ** 2)
+    pm, _, ugf = loopgain.margins(FREQUENCY, gain)
+    floor, where = loopgain.phase_floor(FREQUENCY, gain)
+    assert loopgain.unwrapped_phase(gain)[-1] < -260
+    assert floor == pytest.approx(pm - 180, abs=1e-9)
+    assert where == pytest.approx(ugf, rel=1e-9)
+
+
+@pytest.mark.parametrize("depths", [(-150.0, -170.0), (-170.0, -150.0)])
+def test_deeper_of_two_dips(depths):
+    x = np.log10(FREQUENCY)
+    magnitude = 100 - 20 * (x + 1)
+    phase = -90 + (depths[0] + 90) * np.exp(-((x - 1) / 0.3) ** 2) + (depths[1] + 90) * np.exp(
+        -((x - 3) / 0.3) ** 2)
+    gain = 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
+    floor, where = loopgain.phase_floor(FREQUENCY, gain)
+    assert floor == pytest.approx(-170.0, abs=0.01)
+    assert where == pytest.approx(10.0 if depths[0] < depths[1] else 1e3, rel=1e-6)
+
+
+def test_floor_of_a_loop_below_unity_fails():
+    gain = 0.5 / (1 + 1j * FREQUENCY / 10)
+    with pytest.raises(loopgain.LoopGainError, match="below unity"):
+        loopgain.phase_floor(FREQUENCY, gain)
+
+
+def test_floor_through_cli_on_a_dip(tmp_path):
+    gain, _ = lag_lead(1.0, 100.0, 2, 1, 1e5, 1e6)
+    sense = 1 / (1 + gain)
+    voltage_run = {"v(vout)": sense - 1, "v(sense)": sense, "i(vprobe)": np.zeros_like(sense)}
+    # an ideal current-injection run with Ti infinite: no current leaves SENSE
+    current_run = {"v(vout)": np.full_like(sense, 1.0), "v(sense)": np.full_like(sense, 1.0),
+                   "i(vprobe)": np.ones_like(sense)}
+    write_run(tmp_path / loopgain.VOLTAGE_FILE, FREQUENCY, voltage_run)
+    write_run(tmp_path / loopgain.CURRENT_FILE, FREQUENCY, current_run)
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)
+    assert measured["phase_floor_deg"] == pytest.approx(-163.9, abs=0.15)
+    assert measured["loop_gain_db"] == pytest.approx(20 * np.log10(1e5 / 1.01), abs=0.01)
 
 
 # LOW-FREQUENCY FLOOR
