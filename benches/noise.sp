@@ -3,7 +3,7 @@
 
 * SUPPLY AND REFERENCE
 * The reference and its source resistor are kept silent.
-vsupply supply 0 dc {vdd} ac 1
+vsupply supply 0 dc {vdd}
 rsupply supply vin 50m
 cin vin 0 1u
 vrefsource refsource 0 {vref}
@@ -27,6 +27,13 @@ ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
 xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
 vreplica replicasense replicabottom 0
 
+* OPERATING POINT READOUT
+* The noise run makes an operating point of its own. Its output is taken at
+* opread, which carries VOUT's noise alone, and referred to opprobe, which
+* drives nothing but opread, so onoise over inoise is that point's output voltage.
+vopprobe opprobe 0 dc 0 ac 1
+bopread opread 0 v = v(vout) + v(opprobe) * v(vout)
+
 * OPERATING POINT HINTS AND SOLVER OPTIONS
 .include $ROOT/benches/regulator.inc
 
@@ -35,33 +42,32 @@ set num_threads=1
 op
 let ibias_ua = i(vreplica) * 1e6
 let vout_op = v(vout)
-set biasok = 0
-if ibias_ua > 0.1
-  set biasok = 1
+echo "vout_op_v = $&vout_op"
+echo "ibias_op_ua = $&ibias_ua"
+set regulating = 0
+if ibias_ua > 0.1 and vout_op > 1.7 and vout_op < 1.9
+  set regulating = 1
 end
-set vout_op = $&vout_op
 
-noise v(vout) vsupply dec 20 10 100k
-setplot noise1
-* output noise density against frequency, for the datasheet plot
-set wr_singlescale
-set wr_vecnames
-wrdata noise_spectrum.txt onoise_spectrum
-let density_100 = onoise_spectrum[20] * 1e9
-let density_10k = onoise_spectrum[60] * 1e9
-echo "density_100hz_nv = $&density_100"
-echo "density_10khz_nv = $&density_10k"
-setplot noise2
-let total_uv = onoise_total * 1e6
-
-if $biasok = 0
-  echo "not regulating: reference current below half its value"
+* The noise file is written only while the first op regulates, and the post
+* step judges the noise run's own operating point before it prints the total.
+if $regulating = 1
+  noise v(opread) vopprobe dec 20 10 100k
+  setplot noise1
+  * output noise density against frequency, for the datasheet plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_spectrum.txt onoise_spectrum
+  let density_100 = onoise_spectrum[20] * 1e9
+  let density_10k = onoise_spectrum[60] * 1e9
+  echo "density_100hz_nv = $&density_100"
+  echo "density_10khz_nv = $&density_10k"
+  * the band total on every row, so that one table carries it
+  let onoise_integrated = 0 * onoise_spectrum + noise2.onoise_total
+  set numdgt=15
+  wrdata noise_readout.txt onoise_spectrum inoise_spectrum onoise_integrated
 else
-  if $vout_op < 1.7 or $vout_op > 1.9
-    echo "not regulating: output $vout_op V, outside 1.7 to 1.9 V"
-  else
-    echo "noise_uvrms = $&total_uv"
-  end
+  echo "not regulating: reference current $&ibias_ua uA, output $&vout_op V"
 end
 .endc
 .end

@@ -27,6 +27,12 @@ ereplicabottom replicabottom 0 xldo.xbias.rtail 0 1
 xreplica replicatop replicasense 0 rppd w=0.5u l=33.5u b=9
 vreplica replicasense replicabottom 0
 
+* OPERATING POINT READOUT
+* The AC run makes an operating point of its own. opprobe drives nothing but
+* opread, so opread less VOUT in the AC run is that point's output voltage.
+vopprobe opprobe 0 dc 0 ac 1
+bopread opread 0 v = v(vout) + v(opprobe) * v(vout)
+
 * OPERATING POINT HINTS AND SOLVER OPTIONS
 .include $ROOT/benches/regulator.inc
 
@@ -35,33 +41,26 @@ set num_threads=1
 op
 let ibias_ua = i(vreplica) * 1e6
 let vout_op = v(vout)
-set biasok = 0
-if ibias_ua > 0.1
-  set biasok = 1
+echo "vout_op_v = $&vout_op"
+echo "ibias_op_ua = $&ibias_ua"
+set regulating = 0
+if ibias_ua > 0.1 and vout_op > 1.7 and vout_op < 1.9
+  set regulating = 1
 end
-set vout_op = $&vout_op
 
-ac dec 20 10 10meg
-let rejection = -db(v(vout) / v(vin))
-let gate_follow = mag(v(xldo.gate) / v(vin))
-* rejection against frequency, for the datasheet plot
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.txt rejection
-meas ac psrr_1k find rejection at=1k
-meas ac gate_vin_1k find gate_follow at=1k
-meas ac psrr_100k find rejection at=100k
-echo "gate_vin_1k = $&gate_vin_1k"
-echo "psrr_100k_db = $&psrr_100k"
-
-if $biasok = 0
-  echo "not regulating: reference current below half its value"
+* The AC file is written only while the first op regulates, and the post step
+* judges the AC run's own operating point before it prints any figure.
+if $regulating = 1
+  ac dec 20 10 10meg
+  let rejection = -db(v(vout) / v(vin))
+  * rejection against frequency, for the datasheet plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rejection
+  set numdgt=15
+  wrdata psrr_ac.txt v(vout) v(vin) v(xldo.gate) v(opread)
 else
-  if $vout_op < 1.7 or $vout_op > 1.9
-    echo "not regulating: output $vout_op V, outside 1.7 to 1.9 V"
-  else
-    echo "psrr_1k_db = $&psrr_1k"
-  end
+  echo "not regulating: reference current $&ibias_ua uA, output $&vout_op V"
 end
 .endc
 .end
