@@ -42,9 +42,11 @@ class Parameters:
     core_supply_gain: float          # dGATE / dVIN at fixed FB, 1 mA
     pass_supply_gain: float          # dVgate / dVIN at fixed current, 1 mA
 
-    # output network of the noise testbench
+    # output network, by default that of the noise testbench
     cout: float = 4.7e-6
     esr: float = 1e-3
+    cbyp: float = 0.0                # bypass capacitor beside cout
+    bypass_esr: float = 5e-3
 
     # input-referred noise at FB, V^2/Hz, by group
     noise_frequency: list = field(default_factory=list)
@@ -83,6 +85,8 @@ class Parameters:
             raise ValueError(f"model: divider ratio {self.beta} outside 0 to 1")
         if self.divider_resistance <= 0 or self.cout <= 0:
             raise ValueError("model: divider resistance and output capacitor must be positive")
+        if self.esr < 0 or self.cbyp < 0 or self.bypass_esr < 0:
+            raise ValueError("model: ESR and bypass values must not be negative")
 
     def to_json(self):
         data = {}
@@ -172,8 +176,10 @@ def forward_response(p, frequency):
 
 def output_impedance(p, frequency):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    capacitor = 1 / (p.esr + 1 / (s * p.cout))
-    return 1 / (p.pass_gds[-1] + 1 / p.divider_resistance + capacitor)
+    admittance = 1 / (p.esr + 1 / (s * p.cout))
+    if p.cbyp > 0:
+        admittance = admittance + 1 / (p.bypass_esr + 1 / (s * p.cbyp))
+    return 1 / (p.pass_gds[-1] + 1 / p.divider_resistance + admittance)
 
 
 def loop_gain(p, frequency):

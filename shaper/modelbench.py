@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import re
 import subprocess
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shaper import model, rawfile, tables
+from shaper import loopgain, model, rawfile, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -16,6 +17,11 @@ LIGHT_LOAD = 1e-3
 SAMPLES = 30
 SUPPLY_STEP = 5e-3
 NGSPICE_MINUTES = 10
+
+# The stability run that the model's loop gain is held to: the point of the
+# loop_gain row, on the stability deck's own frequency grid.
+STABILITY_POINT = {"vdd": 2.5, "iload": 50e-3, "esr": 0.0, "cbyp": 0.0}
+STABILITY_FREQUENCY = np.logspace(-1, 9, 201)
 
 # NOISE GROUPS
 # Devices of the extracted core are grouped by the nets on their pins. The
@@ -420,6 +426,78 @@ def transistor_load_regulation(sim):
     return figures["load_reg_mv"] * 1e-3
 
 
+# FREQUENCY RESPONSE
+def stability_parameters(sim, parameters):
+    """The model at the stability run's input and with its output network.
+
+    Where the corner's input is another, the pass device and core are run
+    again at that input. Only the loop gain is read from the result.
+    """
+    vin = STABILITY_POINT["vdd"]
+    if abs(vin - sim.values["vin"]) > 1e-9:
+        folder = sim.folder / f"vin_{vin:g}"
+        folder.mkdir(exist_ok=True)
+        other = Simulator(sim.header, sim.netlist, folder, dict(sim.values, vin=vin))
+        gates, gm, gds, pass_supply, gate_light = pass_device(other, vin, 1.8 / parameters.divider_resistance)
+        amp_gain, follower_gain, points, _ = core_gains(other, sim.values["vref"], gates, gate_light)
+        response, _, _ = core_response(other, points[-1], gates[-1], core_pins(sim.netlist))
+        parameters = dataclasses.replace(
+            parameters, vin=vin, gate=gates, amp_gain=amp_gain, follower_gain=follower_gain,
+            pass_gm=gm, pass_gds=gds, pass_supply_gain=pass_supply, amp_mid=response["amp_mid"],
+            shaping_zero_hz=response["shaping_zero_hz"], va_pole_hz=response["va_pole_hz"],
+            gate_pole_hz=response["gate_pole_hz"])
+
+    # The deck's ESR and bypass floors, since it cannot hold a zero resistor or capacitor
+    return dataclasses.replace(parameters, esr=max(STABILITY_POINT["esr"], 1e-6),
+                               cbyp=max(STABILITY_POINT["cbyp"], 1e-18), bypass_esr=5e-3)
+
+
+def stability_header(text):
+    """The corner's header with the stability point in place of the corner's input."""
+    lines = [line for line in text.splitlines() if not re.match(r"\s*\.param\s+vdd\s*=", line, flags=re.I)]
+    lines.append(".param " + " ".join(f"{key}={num(value)}" for key, value in STABILITY_POINT.items()))
+    return "\n".join(lines) + "\n"
+
+
+def transistor_stability(sim):
+    """The regulator's stability deck and its post step at the stability point, on the same netlist."""
+    header_path = sim.folder / "header_stability.spice"
+    header_path.write_text(stability_header(sim.header.read_text()))
+
+    text = (ROOT / "benches" / "stability.sp").read_text()
+    title, body = text.split("\n", 1)
+    path = sim.folder / "regulator_stability.sp"
+    path.write_text(f"{title}\n.include {header_path}\n.include {sim.netlist}\n{body}")
+    log = sim.folder / "regulator_stability.log"
+    result = sim.ngspice("regulator_stability", path)
+    if result.returncode != 0:
+        raise BenchError(f"regulator_stability: ngspice exited with {result.returncode}, see {log}")
+    try:
+        pm, dc_gain, ugf, _, _ = loopgain.measure(sim.folder)
+    except loopgain.LoopGainError as error:
+        raise BenchError(f"regulator_stability: {error} (see {log})") from None
+    return {"pm_deg": pm, "loop_gain_db": dc_gain, "ugf_hz": ugf}
+
+
+def response_report(parameters, transistor):
+    """Crossover and margin of the model against the transistors'.
+
+    The errors are printed as magnitudes, so that a row with a max holds both signs.
+    """
+    pm, _, ugf = loopgain.margins(STABILITY_FREQUENCY, model.loop_gain(parameters, STABILITY_FREQUENCY))
+    figures = {
+        "crossover_model_hz": ugf,
+        "crossover_transistor_hz": transistor["ugf_hz"],
+        "crossover_error_pct": abs(ugf / transistor["ugf_hz"] - 1) * 100,
+        "pm_model_deg": pm,
+        "pm_transistor_deg": transistor["pm_deg"],
+        "pm_error_deg": abs(pm - transistor["pm_deg"]),
+        "loop_gain_stability_model_db": 20 * np.log10(model.loop_gain_dc(parameters, STABILITY_POINT["iload"])),
+        "loop_gain_stability_transistor_db": transistor["loop_gain_db"],
+    }
+    return figures
+
+
 # MODEL BENCH
 def simulator(environment):
     try:
@@ -464,6 +542,9 @@ def report(parameters, response, transistor):
     figures["load_reg_model_mv"] = modelled * 1e3
     figures["load_reg_transistor_mv"] = transistor * 1e3
     figures["load_reg_error_mv"] = abs(modelled - transistor) * 1e3
+    if transistor == 0:
+        raise BenchError("the transistors' load regulation is 0 mV, so the model has no share to be held to")
+    figures["load_reg_error_pct"] = abs(modelled / transistor - 1) * 100
     figures["line_reg_model_mv"] = model.line_regulation(parameters) * 1e3 * (
         model.INPUT_RANGE[1] - model.INPUT_RANGE[0])
     figures["loop_gain_model_db"] = 20 * np.log10(model.loop_gain_dc(parameters, model.LOAD_RANGE[1]))
@@ -502,6 +583,7 @@ def main():
         parameters, response = build(sim, corner)
         transistor = transistor_load_regulation(sim)
         figures = report(parameters, response, transistor)
+        figures.update(response_report(stability_parameters(sim, parameters), transistor_stability(sim)))
         write_noise(parameters, sim.folder / "model_noise.txt")
     except (BenchError, ValueError, FloatingPointError) as error:
         sys.exit(f"model bench: {error}")

@@ -247,3 +247,64 @@ def test_rising_and_falling_crossings():
         math.sqrt(1000), rel=1e-9)
     with pytest.raises(modelbench.BenchError):
         modelbench.falling_crossing(frequency, magnitude[::-1], 50.0)
+
+
+# FREQUENCY RESPONSE
+def test_output_impedance_with_bypass_by_hand():
+    p = stage(esr=1e-6, cbyp=2.2e-6, bypass_esr=5e-3)
+    frequency = 1e6
+    s = 2j * math.pi * frequency
+    capacitors = 1 / (1e-6 + 1 / (s * 4.7e-6)) + 1 / (5e-3 + 1 / (s * 2.2e-6))
+    expected = 1 / (1e-12 + 1 / 45e3 + capacitors)
+    assert model.output_impedance(p, frequency) == pytest.approx(expected, rel=1e-9)
+    # with no bypass the capacitor alone is left
+    plain = model.output_impedance(stage(esr=1e-6), frequency)
+    assert plain == pytest.approx(1 / (1e-12 + 1 / 45e3 + 1 / (1e-6 + 1 / (s * 4.7e-6))), rel=1e-9)
+    assert abs(plain) / abs(model.output_impedance(p, frequency)) == pytest.approx(6.9 / 4.7, rel=0.01)
+
+
+def test_negative_bypass_fails():
+    with pytest.raises(ValueError):
+        stage(cbyp=-1e-9)
+
+
+def test_model_crossover_by_hand():
+    # With the VA and gate poles far out, T is beta A_mid gm / (s C) above the
+    # shaping zero, so it crosses over at beta A_mid gm / (2 pi C) with 90 deg.
+    p = stage(esr=1e-6, va_pole_hz=1e12, gate_pole_hz=1e12)
+    gm = (50e-3 + 40e-6) / 0.035
+    crossover = 2 / 3 * 10 * gm / (2 * math.pi * 4.7e-6)
+    transistor = {"ugf_hz": crossover, "pm_deg": 90.0, "loop_gain_db": 100.0}
+    figures = modelbench.response_report(p, transistor)
+    assert figures["crossover_model_hz"] == pytest.approx(crossover, rel=0.01)
+    assert figures["crossover_error_pct"] < 1
+    assert figures["pm_model_deg"] == pytest.approx(90.0, abs=0.2)
+    assert figures["loop_gain_stability_model_db"] == pytest.approx(
+        20 * math.log10(model.loop_gain_dc(p, 50e-3)), rel=1e-12)
+    assert figures["loop_gain_stability_transistor_db"] == 100.0
+
+
+@pytest.mark.parametrize("scale, offset", [(1.1, 4.0), (1 / 1.1, -4.0)])
+def test_response_errors_are_magnitudes_in_both_orders(scale, offset):
+    p = stage(esr=1e-6, va_pole_hz=1e12, gate_pole_hz=1e12)
+    model_figures = modelbench.response_report(p, {"ugf_hz": 1.0, "pm_deg": 0.0, "loop_gain_db": 0.0})
+    transistor = {"ugf_hz": model_figures["crossover_model_hz"] * scale,
+                  "pm_deg": model_figures["pm_model_deg"] + offset, "loop_gain_db": 100.0}
+    figures = modelbench.response_report(p, transistor)
+    assert figures["crossover_error_pct"] == pytest.approx(abs(1 / scale - 1) * 100, rel=1e-9)
+    assert figures["pm_error_deg"] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_stability_header_takes_the_stability_input():
+    header = (FIXTURES / "header_ss_cold.spice").read_text() + ".param vdd=3.3\n.param vref=1.2\n"
+    text = modelbench.stability_header(header)
+    assert ".param vdd=3.3" not in text
+    assert ".param vref=1.2" in text
+    assert text.splitlines()[-1] == ".param vdd=2.5 iload=0.05 esr=0 cbyp=0"
+    assert text.count("vdd=") == 1
+
+
+def test_load_regulation_share_of_a_blank_transistor_figure_fails():
+    p = stage()
+    with pytest.raises(modelbench.BenchError):
+        modelbench.report(p, {"amp_dc": 3000.0}, 0.0)
