@@ -1,4 +1,4 @@
-"""Loop gain, phase margin and unity-gain frequency from a Tian probe.
+"""Loop gain, phase margin, unity-gain frequency and phase floor from a Tian probe.
 
 The loop is broken between VOUT, the driving side (pass device, output
 capacitor and load), and SENSE, the loop input side (top of the divider).
