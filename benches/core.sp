@@ -12,9 +12,9 @@ rref refsource vref 10k
 
 * CORE, BIAS AND PASS DEVICE
 xbias vin 0 ibn bias
-xcore vin 0 vref fb ibn gate core
+xcore vin 0 vref fb ibn gate isns vout core
 vpass vin passin 0
-xpass passin gate vout pass
+xpass passin gate vout isns pass
 * gate strap along the 20 mm pass device, as in the regulator
 cwgate gate 0 0.5p
 
@@ -36,9 +36,9 @@ vdrive drive 0 dc 0 ac 1
 
 * OPERATING POINT HINTS
 .nodeset v(vout)=1.8
-.nodeset v(xcore.xbuffer.h)={vdd} v(xcore.hold)=0 v(xcore.xbuffer.hl)={vdd}
-.nodeset v(xcore.xbuffer.p)=0 v(xcore.xbuffer.q)={vdd} v(xbias.sense)=0
-.nodeset v(xcore.dropout)=0
+.nodeset v(xcore.xbuffer_h)={vdd} v(xcore.hold)=0 v(xcore.xbuffer_hl)={vdd}
+.nodeset v(xcore.xbuffer_p)=0 v(xcore.xbuffer_q)={vdd} v(xbias.sense)=0
+.nodeset v(xcore.dropout)=0 v(xcore.xlimit_error)=0
 
 * SOLVER OPTIONS
 .include $ROOT/benches/solver.inc

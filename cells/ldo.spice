@@ -1,7 +1,7 @@
 .subckt ldo VIN VREF SENSE VOUT VSS
 xbias VIN VSS IBN bias
-xcore VIN VSS VREF FB IBN GATE core
-xpass VIN GATE VOUT pass
+xcore VIN VSS VREF FB IBN GATE ISNS VOUT core
+xpass VIN GATE VOUT ISNS pass
 xdivider SENSE FB VSS divider
 
 * WIRE LOADS

@@ -96,11 +96,49 @@ SHAPING_UNITS = 30  # xcs1..xcs30, 70 um each
 SHAPING_COLUMNS = 6
 SOFT_UNITS = 6  # xcsoft1..xcsoft6, 58 um each
 
+# CURRENT LIMIT
+# A block of its own right of the spine, on the same rows and channel
+LIMIT_NMOS = [
+    ("xlift", 2, 1, 1, "VIN", "error", "VA"),
+    ("xclear", 4, 1, 1, "DROPOUT", "error", "VSS"),
+    ("xloada", 2, 4, 1, "sidea", "sidea", "VSS"),
+    ("xsinka", 2, 4, 1, "error", "sidea", "VSS"),
+    ("xloadb", 2, 4, 1, "sideb", "sideb", "VSS"),
+    ("xcopyb", 2, 4, 1, "copyb", "sideb", "VSS"),
+    ("xfastsense", 1, 2, 1, "fast", "sense", "VSS"),
+    ("xleak", 0.45, 20, 1, "error", "threshold", "VSS"),
+]
+LIMIT_WELLS = [
+    ("xfollow", 1, 1, 1, "follow", "follow", "VOUT"),
+    ("xcascode", 50, 1, 10, "sense", "follow", "ISNS"),
+    ("xpairsense", 4, 2, 1, "sidea", "sense", "ctail"),
+    ("xpairref", 4, 2, 1, "sideb", "threshold", "ctail"),
+]
+LIMIT_UNITS = [
+    ("xtail", 2, 2, 1, "ctail", "IBN", "VIN"),
+    ("xmirb", 2, 2, 1, "copyb", "copyb", "VIN"),
+    ("xsourceb", 2, 2, 1, "error", "copyb", "VIN"),
+    ("xfastdiode", 1, 1, 1, "fast", "fast", "VIN"),
+    ("xfastcopy", 4, 1, 1, "error", "fast", "VIN"),
+]
+LIMIT_RESISTORS = [
+    ("xrsense", "rppd", 2, 25, 1, "sense", "VSS"),
+    ("xfollowbias", "rhigh", 0.5, 50, 12, "follow", "VSS"),
+    ("xrth4", "rhigh", 0.5, 96, 18, "threshold", "VSS"),
+    ("xrth3", "rhigh", 0.5, 96, 18, "th2", "threshold"),
+    ("xrth2", "rhigh", 0.5, 96, 18, "th1", "th2"),
+    ("xrth1", "rhigh", 0.5, 96, 18, "VREF", "th1"),
+]
+# The limit's own nets take the track heights of core nets that end left of the spine.
+LIMIT_SHARED = ["VSS", "VIN", "VREF", "IBN", "VA", "DROPOUT"]
+LIMIT_NETS = ["ISNS", "VOUT", "error", "sense", "follow", "threshold", "th1", "th2", "ctail",
+              "sidea", "sideb", "copyb", "fast"]
+
 # CHANNEL TRACKS
 NETS = ["VSS", "VIN", "VREF", "FB", "IBN", "GATE", "REFSLOW", "tail1", "tail2", "fold1", "fold2",
         "nbias", "ncasc", "mirror", "VA", "shape", "atail", "arefd", "DROPOUT", "HOLD",
         "nb", "x", "s2", "h", "hs", "hl", "p", "q"]
-PORTS = ["VIN", "VSS", "VREF", "FB", "IBN", "GATE"]
+PORTS = ["VIN", "VSS", "VREF", "FB", "IBN", "GATE", "ISNS", "VOUT"]
 PITCH = 0.8
 WIRE = 0.3
 PAD = 0.4
@@ -294,6 +332,65 @@ plates = [("VSS", "Metal5", cap_bottom + 29, soft_right), ("REFSLOW", "TopMetal1
 for index, (net, metal, height, edge) in enumerate(plates):
     height += 6.0 * index
     spine_x = spine + 3.0 * index
+    via(spine_x, track[net], "Metal3", "Metal4")
+    ends[net].append(spine_x)
+    rect("Metal4", spine_x - 1.0, track[net], spine_x + 1.0, height)
+    if metal == "Metal5":
+        stack = {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 3, "vn_rows": 3}
+        rect("Metal5", edge, height - 1.0, spine_x, height + 1.0)
+    else:
+        stack = {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 3, "vn_rows": 3,
+                 "vt1_columns": 2, "vt1_rows": 2}
+        rect("TopMetal1", edge - 1.0, height - 1.0, spine_x, height + 1.0)
+    place("via_stack", stack, db.DCplxTrans(db.DVector(spine_x, height)))
+
+# CURRENT LIMIT BLOCK
+free = [net for net in NETS if net not in LIMIT_SHARED]
+assert len(LIMIT_NETS) <= len(free), "too few free track heights for the limit"
+for net, slot in zip(LIMIT_NETS, free):
+    track[net] = track[slot]
+    ends[net] = []
+limit_start = spine + 3.0 * len(plates) + 5.0
+
+# limit NMOS and resistors
+x = row("nmosHV", LIMIT_NMOS, limit_start, tie="VSS")
+tap("ptap1", limit_start - 1.0, x, -DEPTH - 1.0)
+rect("Metal2", limit_start - 0.5 - WIRE / 2, -DEPTH - 0.5, limit_start - 0.5 + WIRE / 2, track["VSS"])
+via(limit_start - 0.5, -DEPTH - 0.5, "Metal1", "Metal2")
+via(limit_start - 0.5, track["VSS"], "Metal2", "Metal3")
+ends["VSS"].append(limit_start - 0.5)
+rect("ThickGateOx", limit_start - 0.5, -DEPTH + 1.0, x, 1.0)
+x += 2.0
+for name, kind, w, l, b, first, second in LIMIT_RESISTORS:
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
+    box = cell.dbbox()
+    if b % 2:
+        trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
+    else:
+        trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
+        nmos_rise(point, net)
+    x += box.width() + 3.0
+limit_right = x
+
+# limit PMOS
+x = row("pmosHV", LIMIT_WELLS, limit_start)
+limit_vin_start = x
+x = row("pmosHV", LIMIT_UNITS, x, tie="VIN")
+tap("ntap1", limit_vin_start - 1.0, x, PMOS_ROW + DEPTH)
+rect("NWell", limit_vin_start - 1.2, PMOS_ROW - 1.0, x + 0.24, PMOS_ROW + DEPTH + 1.24)
+pmos_drop(db.DPoint(x - 0.5, PMOS_ROW + DEPTH + 0.5), "VIN")
+rect("ThickGateOx", limit_start, PMOS_ROW - 1.0, x, PMOS_ROW + DEPTH - 1.0)
+limit_pmos_end = x
+
+# limit capacitor, top plate on the error node
+place("cmim", {"w": "58u", "l": "58u"}, db.DCplxTrans(db.DVector(limit_start, cap_bottom)))
+edge = limit_start + 58.0
+riser = max(limit_pmos_end, edge) + 4.0
+for index, (net, metal) in enumerate([("VSS", "Metal5"), ("error", "TopMetal1")]):
+    height = cap_bottom + 29 + 6.0 * index
+    spine_x = riser + 3.0 * index
     via(spine_x, track[net], "Metal3", "Metal4")
     ends[net].append(spine_x)
     rect("Metal4", spine_x - 1.0, track[net], spine_x + 1.0, height)

@@ -24,6 +24,8 @@ def core_group(pins):
     nets = set(pins)
     gate = pins[1] if len(pins) == 4 else None
     channel = {pins[0], pins[2]} if len(pins) == 4 else nets
+    if any(net.startswith("xlimit_") for net in nets):
+        return "current limit"
     if gate in ("FB", "xamp_refslow") and any(net.startswith("xamp_fold") for net in channel):
         return "input pair"
     if nets & {"xamp_atail", "xamp_arefd", "dropout"}:

@@ -211,6 +211,9 @@ def test_resistor_noise_from_a_raw_file(tmp_path):
     (["xamp_arefd", "xamp_refslow", "xamp_atail", "VSS"], "detector"),
     (["GATE", "va", "xbuffer_x", "GATE"], "buffer"),
     (["xamp_nbias", "xamp_nbias", "VSS", "VSS"], "core bias"),
+    (["dropout", "xlimit_error", "VSS", "VSS"], "current limit"),
+    (["VIN", "xlimit_error", "va", "VSS"], "current limit"),
+    (["xlimit_ctail", "IBN", "VIN", "VIN"], "current limit"),
 ])
 def test_core_groups(pins, group):
     assert modelbench.core_group(pins) == group

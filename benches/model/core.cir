@@ -3,8 +3,8 @@ vsupply vin 0 {vin}
 vrefsource refsource 0 {vref}
 rref refsource vref 10k noisy=0
 xbias vin 0 ibn bias
-xcore vin 0 vref fb ibn gate core
-xpass vin gate vout pass
+xcore vin 0 vref fb ibn gate isns vout core
+xpass vin gate vout isns pass
 vout vout 0 1.8
 vfb fb 0 dc {fb} ac 1
 
