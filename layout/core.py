@@ -131,6 +131,9 @@ LIMIT_RESISTORS = [
 ]
 # The limit's own nets take the track heights of core nets that end left of the spine.
 LIMIT_SHARED = ["VSS", "VIN", "VREF", "IBN", "VA", "DROPOUT"]
+# These reach the block on Metal5 beside the spine, so their tracks do not run
+# along the spine's mirror and shape tracks and risers.
+LIMIT_BRIDGED = ["VREF", "IBN", "VA", "DROPOUT"]
 LIMIT_NETS = ["ISNS", "VOUT", "error", "sense", "follow", "threshold", "th1", "th2", "ctail",
               "sidea", "sideb", "copyb", "fast"]
 
@@ -351,6 +354,8 @@ for net, slot in zip(LIMIT_NETS, free):
     track[net] = track[slot]
     ends[net] = []
 limit_start = spine + 3.0 * len(plates) + 5.0
+core_ends = {net: ends[net] for net in LIMIT_BRIDGED}
+ends.update({net: [] for net in LIMIT_BRIDGED})
 
 # limit NMOS and resistors
 x = row("nmosHV", LIMIT_NMOS, limit_start, tie="VSS")
@@ -402,6 +407,18 @@ for index, (net, metal) in enumerate([("VSS", "Metal5"), ("error", "TopMetal1")]
                  "vt1_columns": 2, "vt1_rows": 2}
         rect("TopMetal1", edge - 1.0, height - 1.0, spine_x, height + 1.0)
     place("via_stack", stack, db.DCplxTrans(db.DVector(spine_x, height)))
+
+# limit bridges
+# Each bridged net leaves its core track past the last PMOS drop, where the
+# channel has no Metal4, and lands left of the limit block on a stub of its own.
+land = limit_start - 2.5
+for net in LIMIT_BRIDGED:
+    start = max(core_ends[net] + [vin_end + 2.0]) + 1.0
+    via(start, track[net], "Metal3", "Metal5")
+    via(land, track[net], "Metal3", "Metal5")
+    rect("Metal5", start - PAD / 2, track[net] - PAD / 2, land + PAD / 2, track[net] + PAD / 2)
+    rect("Metal3", land - PAD / 2, track[net] - PAD / 2, max(ends[net]) + PAD / 2, track[net] + PAD / 2)
+    ends[net] = core_ends[net] + [start]
 
 # TRACKS AND PORTS
 for net, xs in ends.items():
