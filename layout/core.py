@@ -377,7 +377,6 @@ for name, kind, w, l, b, first, second in LIMIT_RESISTORS:
     for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
         nmos_rise(point, net)
     x += box.width() + 3.0
-limit_right = x
 
 # limit PMOS
 x = row("pmosHV", LIMIT_WELLS, limit_start)
