@@ -3,9 +3,10 @@
 * comparator without current at light load, where its output must hold the limit off.
 
 * REPLICA DRAIN FOLLOWER
-* A common-gate pair holds ISNS near VOUT, so the replica reads the pass device
-* in dropout as well as in saturation. With the output shorted the diode is cut
-* off and ISNS rests about 0.8 V above ground, which keeps the sense node in range.
+* A common-gate pair holds ISNS near VOUT, so in dropout the replica shares the
+* pass device's linear region instead of reporting its saturation current. With
+* the output shorted the diode is cut off and ISNS rests 0.7 to 1 V above ground,
+* which keeps the sense node in range.
 xfollow follow follow VOUT VOUT sg13_hv_pmos w=1u l=1u
 * 0.3 to 0.85 uA from the regulated output over the corners
 xfollowbias follow VSS VSS rhigh w=0.5u l=50u b=12
@@ -35,7 +36,7 @@ xcopyb copyb sideb VSS VSS sg13_hv_nmos w=2u l=4u
 xmirb copyb copyb VIN VIN sg13_hv_pmos w=2u l=2u
 xsourceb error copyb VIN VIN sg13_hv_pmos w=2u l=2u
 * The one slow node of the limit loop. About 5 pF puts its crossover at 0.12 to
-* 0.18 MHz with 87 deg of margin, far below the VA and GATE poles.
+* 0.18 MHz with about 87 deg of margin, far below the VA and GATE poles.
 xcerror error VSS cap_cmim w=58u l=58u
 * Gives the error node a path to ground while the comparator has no current,
 * as in source stepping, where the operating point at tt otherwise fails.
