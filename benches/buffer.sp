@@ -13,7 +13,7 @@ ibn ibn 0 2u
 * The low-input pull-down is idle inside the regulation window: its gate is grounded.
 vdropout dropout 0 0
 x1 vinb 0 va ibn gate dropout hold buffer
-xp vin gate drain pass
+xp vin gate drain drain pass
 vdrain drain 0 1.8
 vva va 0 1
 
