@@ -400,11 +400,14 @@ def offset_sigma(sim, vref, gate_light):
     for seed in range(1, SAMPLES + 1):
         path = sim.folder / f"mismatch_{seed}.spice"
         path.write_text(mismatch_header(header, seed))
+        # The window stays within 30 mV of the reference (six offset sigmas),
+        # because a sweep that starts deep below it finds the current limit
+        # engaged and falls back to transient operating points, ten seconds each.
         control = f"""
 op
 let ratio = v(fbdivider) / v(sense)
 echo "ratio = $&ratio"
-dc vfb {num(vref - 0.15)} {num(vref + 0.15)} 1m
+dc vfb {num(vref - 0.03)} {num(vref + 0.03)} 0.5m
 meas dc fb_light when v(gate)={num(gate_light)} rise=1
 """
         figures = sim.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light"),
