@@ -45,16 +45,19 @@ xpbc ncasc IBN VIN VIN sg13_hv_pmos w=4u l=2u
 xncasc ncasc ncasc VSS VSS sg13_hv_nmos w=0.5u l=8u
 
 * FOLDING SINKS
-* 2 uA each, so the cascodes carry 1 uA at balance
+* 3 uA on the diode side and 2 uA on the VA side, so the cascodes carry 2 and
+* 1 uA at balance
 * Long and narrow: the degenerated pair refers their mismatch to the input
 * by gm(sink) / Gm, so their gm is kept low and their area large.
 xsink1a fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xsink1b fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink1c fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xsink2a fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xsink2b fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
 
 * CASCODES
-xcasc1 mirror ncasc fold1 VSS sg13_hv_nmos w=4u l=1u
+* equal current density on both sides
+xcasc1 mirror ncasc fold1 VSS sg13_hv_nmos w=8u l=1u
 xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 
 * MIRROR LOAD
@@ -62,14 +65,30 @@ xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 * toward VA at ff_hot, so the shaping capacitor starts a cold start nearer its
 * no-load charge and the no-load start-up overshoot stays inside 2%. The
 * gm rises with the width but so does the area, and the offset is unchanged.
-xmir1 mirror mirror VIN VIN sg13_hv_pmos w=16u l=16u
+* The diode is twice the copy at twice its current, so the diode side has the
+* 2 uA standing current that the feed capacitor below needs on a rising input.
+xmir1 mirror mirror VIN VIN sg13_hv_pmos w=32u l=16u
 xmir2 VA mirror VIN VIN sg13_hv_pmos w=16u l=16u
+
+* LINE FEED
+* The shaping array's bottom plates hold about 1.2 pF of the mirror net to VSS.
+* On an input edge that charge would run through the diode and be copied onto
+* VA, where 4 MOhm turns 1 uA into 4 V. An equal capacitor from VIN onto the
+* diode side's folding node carries the same charge through the cascode
+* instead, so the diode current and VA hold while the mirror follows VIN.
+* It takes up to 1.4 uA from the cascode on a rise of 1.1 V/us.
+xcfold fold1 VIN cap_cmim w=27u l=27u
 
 * SHAPING PAIR
 * R about 4 MOhm sets A_mid = Gm R / 2 near 10; 30 units (about 220 pF) put Zx
 * near 0.18 kHz, below the no-load crossover of about 0.25 kHz
 * bottom plates on the mirror diode, where the node is low impedance
-xrs VA shape VSS rppd w=0.5u l=96u b=79
+* Two halves in series in one NWell on VIN. The well puts their body capacitance
+* on the input rather than VSS, so VA and shape follow an input edge. The
+* model lumps half of each body at each end, and one piece would load VA
+* with half of the whole body, which halves would model as a quarter.
+xrsa VA shapemid VIN rppd w=0.5u l=96u b=39
+xrsb shapemid shape VIN rppd w=0.5u l=96u b=39
 xcs shape mirror cap_cmim w=70u l=70u
 xcs2 shape mirror cap_cmim w=70u l=70u
 xcs3 shape mirror cap_cmim w=70u l=70u

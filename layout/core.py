@@ -14,6 +14,7 @@ SINKS = [
     ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
     ("xsink1a", 3, 12, 1, "fold1", "nbias", "VSS"),
     ("xsink2a", 3, 12, 1, "fold2", "nbias", "VSS"),
+    ("xsink1c", 3, 12, 1, "fold1", "nbias", "VSS"),
     ("xsink2b", 3, 12, 1, "fold2", "nbias", "VSS"),
     ("xsink1b", 3, 12, 1, "fold1", "nbias", "VSS"),
     ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
@@ -27,7 +28,9 @@ CASCODES = [
     ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
     ("xcasc2", 2, 1, 1, "VA", "ncasc", "fold2"),
     ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
+    ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
     ("xcasc2", 2, 1, 1, "VA", "ncasc", "fold2"),
+    ("xcasc1", 2, 1, 1, "mirror", "ncasc", "fold1"),
     ("dummy", 2, 1, 1, "VSS", "VSS", "VSS"),
     ("xncasc", 0.5, 8, 1, "ncasc", "ncasc", "VSS"),
     ("xadiode", 0.5, 4, 1, "DROPOUT", "DROPOUT", "VSS"),
@@ -62,7 +65,9 @@ MIRROR = [
     ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
     ("xmir2", 8, 16, 1, "VA", "mirror", "VIN"),
     ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
+    ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
     ("xmir2", 8, 16, 1, "VA", "mirror", "VIN"),
+    ("xmir1", 8, 16, 1, "mirror", "mirror", "VIN"),
     ("dummy", 8, 16, 1, "VIN", "VIN", "VIN"),
 ]
 UNITS = [
@@ -85,16 +90,21 @@ UNITS = [
     ("xi2p", 0.45, 1, 1, "hl", "HOLD", "VIN"),
     ("xi3p", 0.45, 0.45, 1, "q", "p", "VIN"),
 ]
-# name, kind, w, l, b, first pin, second pin
+# name, kind, w, l, b, first pin, second pin, bulk
 RESISTORS = [
-    ("xrdeg", "rppd", 0.5, 57, 9, "tail1", "tail2"),
-    ("xrh", "rhigh", 0.5, 40, 8, "hs", "VSS"),
-    ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW"),
-    ("xrs", "rppd", 0.5, 96, 79, "VA", "shape"),
+    ("xrdeg", "rppd", 0.5, 57, 9, "tail1", "tail2", "VSS"),
+    ("xrh", "rhigh", 0.5, 40, 8, "hs", "VSS", "VSS"),
+    ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW", "VSS"),
+    ("xrsa", "rppd", 0.5, 96, 39, "VA", "shapemid", "VIN"),
+    ("xrsb", "rppd", 0.5, 96, 39, "shapemid", "shape", "VIN"),
 ]
 SHAPING_UNITS = 30  # xcs1..xcs30, 70 um each
 SHAPING_COLUMNS = 6
 SOFT_UNITS = 6  # xcsoft1..xcsoft6, 58 um each
+# name, side (um), top plate, bottom plate
+FEED_CAPS = [
+    ("xcfold", 27, "fold1", "VIN"),
+]
 
 # CHANNEL TRACKS
 NETS = ["VSS", "VIN", "VREF", "FB", "IBN", "GATE", "REFSLOW", "tail1", "tail2", "fold1", "fold2",
@@ -112,6 +122,7 @@ WELL_GAP = 4.0
 CHANNEL = 2.0 + len(NETS) * PITCH + 1.0
 PMOS_ROW = CHANNEL + 2.0
 CAP_GAP = 6.0
+WELL_MARGIN = 1.0  # NWell beyond a resistor body or capacitor plate
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -157,6 +168,13 @@ def via(x, y, lower, upper):
 def tap(kind, x1, x2, y):
     length = round(x2 - x1, 2)
     place(kind, {"w": "1u", "l": f"{length}u"}, db.DCplxTrans(1, 90, False, db.DVector(x2, y)))
+
+
+def column_tap(x, y1, y2):
+    """An upright ntap1 from y1 to y2, 1 um wide from x; returns the top of its Metal1."""
+    length = round(y2 - y1, 2)
+    place("ntap1", {"w": "1u", "l": f"{length}u"}, db.DCplxTrans(db.DVector(x, y1)))
+    return db.DPoint(x + 0.5, y2 - 0.5)
 
 
 # ROUTING TABLE
@@ -237,18 +255,41 @@ ends["VSS"].append(nmos_start - 0.5)
 rect("ThickGateOx", nmos_start - 0.5, -DEPTH + 1.0, nmos_end, 1.0)
 
 # RESISTORS
+# A pin net without a channel track is strapped in Metal1 to its neighbour's pin.
+# Resistors on a bulk other than VSS share one NWell, tied at the right of the last.
 x += 2.0
-for name, kind, w, l, b, first, second in RESISTORS:
+strap = {}
+well = None
+for index, (name, kind, w, l, b, first, second, bulk) in enumerate(RESISTORS):
     cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
     box = cell.dbbox()
+    if bulk != "VSS" and well is None:
+        x += WELL_MARGIN
     if b % 2:
         trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
     else:
         trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
-        nmos_rise(point, net)
+        if net in track:
+            nmos_rise(point, net)
+        elif net in strap:
+            rect("Metal1", strap.pop(net).x, point.y - 0.25, point.x, point.y + 0.25)
+        else:
+            strap[net] = point
+    body = box.transformed(trans)
     x += box.width() + 3.0
+
+    # The well carries the body capacitance of the resistors to their bulk net.
+    if bulk != "VSS":
+        well = body if well is None else well + body
+        if index + 1 == len(RESISTORS) or RESISTORS[index + 1][7] != bulk:
+            tap_x = well.right + 1.0
+            nmos_rise(column_tap(tap_x, well.bottom + 1.0, well.top - 0.6), bulk)
+            rect("NWell", well.left - WELL_MARGIN, well.bottom - WELL_MARGIN,
+                 tap_x + 1.24 + WELL_MARGIN, well.top + WELL_MARGIN)
+            x += 2.24 + 2 * WELL_MARGIN
+            well = None
 resistor_end = x
 
 # PMOS ROW
@@ -286,13 +327,25 @@ for index in range(SHAPING_UNITS):
         rect("TopMetal1", left + 30, bottom - 2.2, left + 40, bottom + 1.0)
 shaping_right = 2.0 + SHAPING_COLUMNS * shaping_pitch - 1.2
 
+# FEED CAPACITORS
+# in a row right of the soft start, below its VSS plate stub
+feed_bottom = cap_bottom - 2.0
+feed_left = soft_right + 4.0
+feed_plates = []
+for name, side, top_net, bottom_net in FEED_CAPS:
+    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, db.DCplxTrans(db.DVector(feed_left, feed_bottom)))
+    right = feed_left + side
+    feed_plates += [(bottom_net, "Metal5", feed_bottom + side * 0.3, right),
+                    (top_net, "TopMetal1", feed_bottom + side * 0.7, right)]
+    feed_left = right + 4.0
+feed_right = feed_left - 4.0
+
 # SPINE
-# M4 risers at the right edge carry the four capacitor nets up from the channel
-spine = max(nmos_end, resistor_end, vin_end, soft_right, shaping_right) + 4.0
-plates = [("VSS", "Metal5", cap_bottom + 29, soft_right), ("REFSLOW", "TopMetal1", cap_bottom + 29, soft_right),
-          ("mirror", "Metal5", shaping_bottom + 35, shaping_right), ("shape", "TopMetal1", shaping_bottom + 35, shaping_right)]
-for index, (net, metal, height, edge) in enumerate(plates):
-    height += 6.0 * index
+# M4 risers at the right edge carry the capacitor nets up from the channel
+spine = max(nmos_end, resistor_end, vin_end, feed_right, shaping_right) + 4.0
+plates = [("VSS", "Metal5", cap_bottom + 29, soft_right), ("REFSLOW", "TopMetal1", cap_bottom + 35, soft_right),
+          ("mirror", "Metal5", shaping_bottom + 47, shaping_right), ("shape", "TopMetal1", shaping_bottom + 53, shaping_right)]
+for index, (net, metal, height, edge) in enumerate(plates + feed_plates):
     spine_x = spine + 3.0 * index
     via(spine_x, track[net], "Metal3", "Metal4")
     ends[net].append(spine_x)
