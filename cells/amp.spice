@@ -37,7 +37,7 @@ xssreset REFSLOW HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u
 xrdeg tail1 tail2 VSS rppd w=0.5u l=57u b=9
 
 * NMOS BIAS
-* 1 uA diode; the sinks repeat it twice for 2 uA
+* 1 uA diode; the sinks repeat it two or three times
 xpbn nbias IBN VIN VIN sg13_hv_pmos w=4u l=2u
 xnbias nbias nbias VSS VSS sg13_hv_nmos w=3u l=12u
 * cascode gate: a narrow long diode sets Vgs about 0.25 V above the sinks
@@ -71,12 +71,12 @@ xmir1 mirror mirror VIN VIN sg13_hv_pmos w=32u l=16u
 xmir2 VA mirror VIN VIN sg13_hv_pmos w=16u l=16u
 
 * LINE FEED
-* The shaping array's bottom plates hold about 1.2 pF of the mirror net to VSS.
+* The shaping array's bottom plates hold about 1.15 pF of the mirror net to VSS.
 * On an input edge that charge would run through the diode and be copied onto
 * VA, where 4 MOhm turns 1 uA into 4 V. An equal capacitor from VIN onto the
 * diode side's folding node carries the same charge through the cascode
 * instead, so the diode current and VA hold while the mirror follows VIN.
-* It takes up to 1.4 uA from the cascode on a rise of 1.1 V/us.
+* About 1.1 pF; it takes up to 1.3 uA from the cascode on a rise of 1.1 V/us.
 xcfold fold1 VIN cap_cmim w=27u l=27u
 
 * SHAPING PAIR
