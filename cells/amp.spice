@@ -1,14 +1,17 @@
 .subckt amp VIN VSS REF FB IBN VA DROPOUT HOLD
 
 * IBN DIODE
-* 2 uA from the bias; every PMOS mirror of the core copies this unit at 1 uA
+* 2 uA from the bias; the PMOS mirrors of the core copy this unit at 1 uA,
+* and the tails at twice its length at 0.5 uA
 xibn1 IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u
 xibn2 IBN IBN VIN VIN sg13_hv_pmos w=4u l=2u
 
 * TAILS
-* 1 uA a side; long unit keeps Vsd(sat) near 0.15 V at 2.2 V input
-xtail1 tail1 IBN VIN VIN sg13_hv_pmos w=4u l=2u
-xtail2 tail2 IBN VIN VIN sg13_hv_pmos w=4u l=2u
+* 0.5 uA a side, which leaves the cascodes the standing current of the feed
+* capacitor within the old quiescent current; Vsd(sat) stays near 0.15 V at
+* 2.2 V input
+xtail1 tail1 IBN VIN VIN sg13_hv_pmos w=4u l=4u
+xtail2 tail2 IBN VIN VIN sg13_hv_pmos w=4u l=4u
 
 * INPUT PAIR
 * FB sits on the side that feeds the mirror diode, so VA rises with FB
@@ -32,12 +35,13 @@ xcsoft6 REFSLOW VSS cap_cmim w=58u l=58u
 xssreset REFSLOW HOLD VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * DEGENERATION
-* 300 kOhm of rppd between the sources sets Gm near 5 uS, so A_mid is a ratio of rppd
-* values and the amplifier GBW stays near 2 MHz
-xrdeg tail1 tail2 VSS rppd w=0.5u l=57u b=9
+* 200 kOhm of rppd between the sources sets Gm near 5 uS with the pair's own
+* 1/gm at 0.5 uA. The bias sets that gm by an rppd as well, so A_mid is still a
+* ratio of rppd values and the amplifier GBW stays near 2 MHz.
+xrdeg tail1 tail2 VSS rppd w=0.5u l=38.5u b=9
 
 * NMOS BIAS
-* 1 uA diode; the sinks repeat it two or three times
+* 1 uA diode, repeated by the sink units
 xpbn nbias IBN VIN VIN sg13_hv_pmos w=4u l=2u
 xnbias nbias nbias VSS VSS sg13_hv_nmos w=3u l=12u
 * cascode gate: a narrow long diode sets Vgs about 0.25 V above the sinks
@@ -45,15 +49,16 @@ xpbc ncasc IBN VIN VIN sg13_hv_pmos w=4u l=2u
 xncasc ncasc ncasc VSS VSS sg13_hv_nmos w=0.5u l=8u
 
 * FOLDING SINKS
-* 3 uA on the diode side and 2 uA on the VA side, so the cascodes carry 2 and
-* 1 uA at balance
+* 2.5 uA on the diode side and 1.5 uA on the VA side, so the cascodes carry
+* 2 and 1 uA at balance
 * Long and narrow: the degenerated pair refers their mismatch to the input
 * by gm(sink) / Gm, so their gm is kept low and their area large.
+* The half units are half the width at the same length.
 xsink1a fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xsink1b fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
-xsink1c fold1 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink1c fold1 nbias VSS VSS sg13_hv_nmos w=1.5u l=12u
 xsink2a fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
-xsink2b fold2 nbias VSS VSS sg13_hv_nmos w=3u l=12u
+xsink2c fold2 nbias VSS VSS sg13_hv_nmos w=1.5u l=12u
 
 * CASCODES
 * equal current density on both sides
@@ -65,8 +70,9 @@ xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 * toward VA at ff_hot, so the shaping capacitor starts a cold start nearer its
 * no-load charge and the no-load start-up overshoot stays inside 2%. The
 * gm rises with the width but so does the area, and the offset is unchanged.
-* The diode is twice the copy at twice its current, so the diode side has the
-* 2 uA standing current that the feed capacitor below needs on a rising input.
+* The diode is twice the copy at twice its current. Its side's cascode then
+* has the 2 uA that the feed capacitor below takes on a rising input, and a
+* residual of the feed's match reaches VA at half its size.
 xmir1 mirror mirror VIN VIN sg13_hv_pmos w=32u l=16u
 xmir2 VA mirror VIN VIN sg13_hv_pmos w=16u l=16u
 

@@ -13,9 +13,9 @@ import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
 SINKS = [
     ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
     ("xsink1a", 3, 12, 1, "fold1", "nbias", "VSS"),
+    ("xsink1c", 1.5, 12, 1, "fold1", "nbias", "VSS"),
     ("xsink2a", 3, 12, 1, "fold2", "nbias", "VSS"),
-    ("xsink1c", 3, 12, 1, "fold1", "nbias", "VSS"),
-    ("xsink2b", 3, 12, 1, "fold2", "nbias", "VSS"),
+    ("xsink2c", 1.5, 12, 1, "fold2", "nbias", "VSS"),
     ("xsink1b", 3, 12, 1, "fold1", "nbias", "VSS"),
     ("dummy", 3, 12, 1, "VSS", "VSS", "VSS"),
     ("xnbias", 3, 12, 1, "nbias", "nbias", "VSS"),
@@ -73,8 +73,8 @@ MIRROR = [
 UNITS = [
     ("xibn1", 4, 2, 1, "IBN", "IBN", "VIN"),
     ("xibn2", 4, 2, 1, "IBN", "IBN", "VIN"),
-    ("xtail1", 4, 2, 1, "tail1", "IBN", "VIN"),
-    ("xtail2", 4, 2, 1, "tail2", "IBN", "VIN"),
+    ("xtail1", 4, 4, 1, "tail1", "IBN", "VIN"),
+    ("xtail2", 4, 4, 1, "tail2", "IBN", "VIN"),
     ("xpbn", 4, 2, 1, "nbias", "IBN", "VIN"),
     ("xpbc", 4, 2, 1, "ncasc", "IBN", "VIN"),
     ("xapd", 4, 2, 1, "arefd", "arefd", "VIN"),
@@ -92,7 +92,7 @@ UNITS = [
 ]
 # name, kind, w, l, b, first pin, second pin, bulk
 RESISTORS = [
-    ("xrdeg", "rppd", 0.5, 57, 9, "tail1", "tail2", "VSS"),
+    ("xrdeg", "rppd", 0.5, 38.5, 9, "tail1", "tail2", "VSS"),
     ("xrh", "rhigh", 0.5, 40, 8, "hs", "VSS", "VSS"),
     ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW", "VSS"),
     ("xrsa", "rppd", 0.5, 96, 39, "VA", "shapemid", "VIN"),
