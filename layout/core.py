@@ -94,9 +94,9 @@ UNITS = [
 RESISTORS = [
     ("xrdeg", "rppd", 0.5, 38.5, 9, "tail1", "tail2", "VSS"),
     ("xrh", "rhigh", 0.5, 40, 8, "hs", "VSS", "VSS"),
-    ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW", "VSS"),
     ("xrsa", "rppd", 0.5, 96, 39, "VA", "shapemid", "VIN"),
     ("xrsb", "rppd", 0.5, 96, 39, "shapemid", "shape", "VIN"),
+    ("xrsoft", "rhigh", 0.5, 50, 36, "VREF", "REFSLOW", "VSS"),
 ]
 SHAPING_UNITS = 30  # xcs1..xcs30, 70 um each
 SHAPING_COLUMNS = 6
@@ -122,7 +122,7 @@ WELL_GAP = 4.0
 CHANNEL = 2.0 + len(NETS) * PITCH + 1.0
 PMOS_ROW = CHANNEL + 2.0
 CAP_GAP = 6.0
-WELL_MARGIN = 1.0  # NWell beyond a resistor body or capacitor plate
+WELL_MARGIN = 1.0  # NWell beyond a resistor body
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
