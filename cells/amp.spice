@@ -71,8 +71,8 @@ xcasc2 VA ncasc fold2 VSS sg13_hv_nmos w=4u l=1u
 * no-load charge and the no-load start-up overshoot stays inside 2%. The
 * gm rises with the width but so does the area, and the offset is unchanged.
 * The diode is twice the copy at twice its current. Its side's cascode then
-* has the 2 uA that the feed capacitor below takes on a rising input, and a
-* residual of the feed's match reaches VA at half its size.
+* carries 2 uA, more than the feed capacitor below takes on a rising input,
+* and what the feed leaves unmatched reaches VA at half its size.
 xmir1 mirror mirror VIN VIN sg13_hv_pmos w=32u l=16u
 xmir2 VA mirror VIN VIN sg13_hv_pmos w=16u l=16u
 
