@@ -127,14 +127,16 @@ xcs29 shape mirror cap_cmim w=70u l=70u
 xcs30 shape mirror cap_cmim w=70u l=70u
 
 * LOW-INPUT ASSIST
-* Near 1.8 V input the input pair runs out of headroom and VA drifts to the
-* mirror level. This NMOS pair still works at 1.6 V input and reports, as a
+* Near 1.8 V input the input pair runs out of headroom. The diode side's sinks
+* then outweigh the VA side's through the 2:1 mirror and VA falls to its floor,
+* but the follower holds GATE near 0.9 V, short of the drive that 50 mA needs
+* at ss_cold. This NMOS pair still works at 1.6 V input and reports, as a
 * current, that FB is below REFSLOW: once the reference side's current, copied
 * into DROPOUT, exceeds the fixed two-thirds sink, the excess runs into the
 * DROPOUT diode. Inside the regulation window the sink wins, DROPOUT rests below
 * about 0.1 V and the buffer's copies carry nothing.
-* At 50 mA the pull-down overcomes the 26 uA pull-up only near 65 mV on FB, so
-* between about 1.83 and 1.72 V input at ss_cold this pair regulates the output
+* At 50 mA the pull-down overcomes the 26 uA pull-up only near 75 mV on FB, so
+* between about 1.87 and 1.75 V input at ss_cold this pair regulates the output
 * near 1.68 V through its own loop, damped by the buffer's diode on GATE.
 * two sink units, 2 uA tail
 xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
