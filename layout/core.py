@@ -406,7 +406,7 @@ assert len(LIMIT_NETS) <= len(free), "too few free track heights for the limit"
 for net, slot in zip(LIMIT_NETS, free):
     track[net] = track[slot]
     ends[net] = []
-limit_start = spine + 3.0 * len(plates) + 5.0
+limit_start = spine + 3.0 * len(plates + feed_plates) + 5.0
 core_ends = {net: ends[net] for net in LIMIT_BRIDGED}
 ends.update({net: [] for net in LIMIT_BRIDGED})
 
