@@ -271,6 +271,49 @@ def plot_low_input(spec, run, out):
     return finish(figure, "Output and GATE with the input swept down at 0.1 mA", run, out / "low_input.png")
 
 
+
+def plot_line_step(spec, run, out):
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(8, 5),
+                                gridspec_kw={"height_ratios": [3, 1]})
+    edges = [(0, 0.1e-3, "input falls 3.6 to 2.5 V"), (1, 3.1e-3, "input rises 2.5 to 3.6 V")]
+    for number, corner in enumerate(CORNERS):
+        table = read_columns(run_at(spec, "line_step", corner, iload=0.05) / "line_step.txt",
+                             ["time", "v(vout)", "v(vin)"])
+        time = table["time"]
+        for column, start, _ in edges:
+            window = (time >= start - 20e-6) & (time <= start + 200e-6)
+            before = np.interp(start, time, table["v(vout)"])
+            shown = (time[window] - start) * 1e6
+            axes[0, column].plot(shown, (table["v(vout)"][window] - before) * 1e3, color=f"C{number}",
+                                 label=corner)
+            axes[1, column].plot(shown, table["v(vin)"][window], color=f"C{number}")
+    for column, _, title in edges:
+        axes[0, column].set_title(title, fontsize=8)
+        axes[0, column].axhline(36, color="grey", linewidth=0.5)
+        axes[0, column].axhline(-36, color="grey", linewidth=0.5)
+        axes[1, column].set_xlabel("time from the edge (us)")
+    axes[0, 0].set_ylabel("output change (mV)")
+    axes[1, 0].set_ylabel("input (V)")
+    axes[0, 0].legend(fontsize=7)
+    return finish(figure, "Input steps in 1 us at 50 mA, 0.1 ohm ESR, no bypass; grey lines at 2%", run,
+                  out / "line_step.png")
+
+
+def plot_limit(spec, run, out):
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for vdd, style in ((2.5, "-"), (3.6, "--")):
+        for number, corner in enumerate(CORNERS):
+            table = read_columns(run_at(spec, "limit", corner, vdd=vdd) / "limit.txt", ["iout", "v(vout)"])
+            axis.plot(table["iout"] * 1e3, table["v(vout)"], style, color=f"C{number}",
+                      label=f"{corner}, VIN {vdd:g} V")
+    axis.axvspan(60, 150, color="grey", alpha=0.15, linewidth=0)
+    axis.set_xlabel("load current (mA)")
+    axis.set_ylabel("output (V)")
+    axis.legend(fontsize=7)
+    return finish(figure, "Output against load current through the current limit; "
+                  "the shaded band is the 60 to 150 mA window", run, out / "limit.png")
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -285,7 +328,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     plots = [plot_loop_gain, plot_load_regulation, plot_load_step, plot_psrr, plot_startup,
-             plot_restart, plot_low_input]
+             plot_restart, plot_low_input, plot_line_step, plot_limit]
     if arguments.no_model_noise:
         print("plot_curves: the noise plot is left out (--no-model-noise)")
     elif not (arguments.spec / MODEL_NOISE).is_file():
