@@ -44,7 +44,7 @@ rules: layout
 # DESIGN-REVIEW RUNS
 review: layout
 	@mkdir -p build/review
-	@for corner in tt ss_cold ff_hot; do \
+	@for corner in tt ss_cold ff_hot ss_hot; do \
 	  for load in 1e-4 5e-2; do \
 	    $(SIGNOFF) sim $(CONFIG) open_loop --corner $$corner --at iload=$$load > build/review/open_loop.$$corner.$$load.log 2>&1; \
 	    grep '^open_loop' build/review/open_loop.$$corner.$$load.log; \

@@ -1,12 +1,12 @@
 LDO datasheet
 =============
 
-The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 to 125 C, into 4.7 uF with 0 to 1 ohm ESR and up to 2.2 uF of bypass. Every row gives its source. The transistor rows run ngspice on the regulator with the core (amplifier and buffer) extracted by Magic from its drawn layout, with wiring capacitance and no wire resistance, and with the bias reference, the pass device and the divider as schematics with estimated wire loads on GATE and FB. signoff labels such a mixed figure "on the schematic", because part of the netlist is schematic, and the Source column names the parts. The core's own row is on the extracted layout alone. The model rows come from the Python loop model, fed by block runs on the same netlists.
+The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 to 125 C, into 4.7 uF with 0 to 1 ohm ESR and up to 2.2 uF of bypass. Every row gives its source. The transistor rows run ngspice on the regulator with the core (amplifier, buffer and current limit) extracted by Magic from its drawn layout, with wiring capacitance and no wire resistance, and with the bias reference, the pass device with its replica and the divider as schematics with estimated wire loads on GATE and FB. signoff labels such a mixed figure "on the schematic", because part of the netlist is schematic, and the Source column names the parts. The core's own row is on the extracted layout alone. The model rows come from the Python loop model, fed by block runs on the same netlists.
 
 Sign-off figures
 ----------------
 
-The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit f2c1275 (2026-12-25, 12 min 22 s on 8 cores). Rows marked (project) are the project's own. Stretch rows gate nothing.
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit ad77fbc (2026-12-25, .ci/run with an empty HOME, 26 min 33 s on 8 cores). Rows marked (project) are the project's own. Stretch rows gate nothing.
 
 The drawn core alone, extracted, with its own gain bench:
 
@@ -24,8 +24,8 @@ The drawn core alone, extracted, with its own gain bench:
      - Status
    * - core_gain: DC gain of the drawn core from FB to GATE at 50 mA and 2.5 V input, loaded by the pass device
      - at least 48 dB
-     - 66.126 dB
-     - 66.126 to 71.91 dB
+     - 63.623 dB
+     - 63.623 to 69.323 dB
      - ff_hot iload=0.05 vdd=2.5
      - extracted layout
      - met
@@ -48,99 +48,99 @@ The regulator, with the extracted core:
      - Status
    * - phase_margin: Phase margin, 0.1 to 50 mA, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least 45 deg
-     - 63.238 deg
-     - 63.238 to 129.13 deg
+     - 65.359 deg
+     - 65.359 to 130.33 deg
      - ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - loop_gain: DC loop gain at 50 mA and 2.5 V input
      - at least 60 dB
-     - 102.19 dB
-     - 102.19 to 109.85 dB
+     - 99.684 dB
+     - 99.684 to 107.39 dB
      - ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - load_regulation: Output change from 0.1 to 50 mA
      - at most 6 mV
-     - 0.52745 mV
-     - 0.13286 to 0.52745 mV
+     - 0.69834 mV
+     - 0.18469 to 0.69834 mV
      - ff_hot vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - dropout: Dropout at 50 mA, where the output has fallen 1%
      - at most 400 mV
-     - 172.87 mV
-     - 66.508 to 172.87 mV
+     - 155.7 mV
+     - 67.451 to 155.7 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - undershoot: Undershoot for a 1 to 50 mA step in 1 us, ESR 0.1 ohm, no bypass
      - at most 100 mV
-     - 55.168 mV
-     - 41.824 to 55.168 mV
-     - ff_hot vdd=2.5
+     - 57.658 mV
+     - 42.357 to 57.658 mV
+     - ss_hot vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - psrr: Supply rejection at 1 kHz, 50 mA, 2.5 V input
      - at least 40 dB
-     - 47.436 dB
-     - 47.436 to 48.651 dB
-     - ss_cold iload=0.05 vdd=2.5
+     - 46.683 dB
+     - 46.683 to 48.158 dB
+     - ss_hot iload=0.05 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - quiescent_current: Input current with no load, typical corner
      - at most 90 uA
-     - 79.647 uA
-     - 77.93 to 79.647 uA
+     - 80.632 uA
+     - 78.895 to 80.632 uA
      - tt vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - output_noise: Output noise from 10 Hz to 100 kHz at 50 mA, reference excluded
      - at most 40 uV
-     - 130.77 uV
-     - 105.88 to 130.77 uV
-     - ff_hot iload=0.05
+     - 121.62 uV
+     - 91.733 to 121.62 uV
+     - ss_hot iload=0.05
      - extracted core, schematic bias, pass, divider
      - missed on the schematic (stretch)
    * - vout_typical: Output voltage at 1 mA, typical corner, untrimmed
      - at least 1.782, at most 1.818 V
-     - 1.7996 V
-     - 1.7996 to 1.7996 V
+     - 1.8003 V
+     - 1.8003 to 1.8003 V
      - tt
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - vout: Output voltage at 1 mA over corners and input, untrimmed
      - at least 1.764, at most 1.836 V
-     - 1.799 V
-     - 1.799 to 1.7995 V
-     - ff_hot vdd=2.5
+     - 1.8003 V
+     - 1.7997 to 1.8003 V
+     - tt vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - vout_mismatch: Output voltage at 1 mA under mismatch, untrimmed
      - at least 1.764, at most 1.836 V
-     - 1.7837 V
-     - 1.7837 to 1.8118 V
-     - tt sample 14
+     - 1.8107 V
+     - 1.791 to 1.8107 V
+     - tt sample 19
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - offset: Error amplifier input offset in closed loop at 1 mA, untrimmed
      - no limit mV
-     - -0.296 mV
-     - -0.637 to -0.296 mV
+     - 0.716 mV
+     - 0.283 to 0.864 mV
      - tt
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
    * - offset_mismatch: Error amplifier input offset under mismatch, one sigma
      - no limit mV
-     - 4.6884 mV
-     - 4.6884 to 4.6884 mV
+     - 3.098 mV
+     - 3.098 to 3.098 mV
      - tt, sigma of 30 samples
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
    * - startup: Output after a cold start with a 1 us or 1 ms input ramp and 1 mA load
      - at least 1.764, at most 1.836 V
-     - 1.7968 V
-     - 1.7968 to 1.7998 V
+     - 1.7976 V
+     - 1.7976 to 1.8008 V
      - ss_cold ramp=1e-06
      - extracted core, schematic bias, pass, divider
      - met on the schematic
@@ -153,85 +153,176 @@ The regulator, with the extracted core:
      - measured on the schematic (stretch)
    * - model_load_regulation: Load regulation of the model against the transistors at the same corner
      - at most 0.5 mV
-     - 0.0042724 mV
-     - 0.003973 to 0.0042724 mV
-     - ss_cold
+     - 0.0292 mV
+     - 0.014782 to 0.0292 mV
+     - ss_hot
      - model
      - met on the schematic
    * - startup_noload (project): Output 3 ms after a cold start with no load
      - at least 1.764, at most 1.836 V
-     - 1.8035 V
-     - 1.7985 to 1.8035 V
-     - tt ramp=1e-06
+     - 1.8102 V
+     - 1.7989 to 1.8102 V
+     - ss_hot ramp=1e-06
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - startup_noload_peak (project): Largest output after the loop closes in a cold start with no load
      - at least 1.764, at most 1.836 V
-     - 1.8242 V
-     - 1.8024 to 1.8242 V
+     - 1.8239 V
+     - 1.8033 to 1.8239 V
      - ff_hot ramp=0.001
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - low_input_follow (project): Input less output from 1.8 V down to 1.6 V input at 0.1 mA, where the output must follow the input
      - at most 50 mV
-     - 21.592 mV
-     - 0.92868 to 21.592 mV
+     - 0.72679 mV
+     - 0.26779 to 0.72679 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - model_error_budget (project): Untrimmed output error from the model's budget, offset and divider mismatch at three sigma with load and line regulation, root sum of squares, inside the 2% window of the output rows
      - at most 36 mV
-     - 23.117 mV
-     - 22.531 to 23.117 mV
-     - ff_hot
+     - 17.165 mV
+     - 16.172 to 17.165 mV
+     - ss_hot
+     - model
+     - met on the schematic
+   * - model_crossover (project): Crossover of the model's loop gain against the transistors' at 50 mA, 2.5 V input, no ESR and no bypass, as a magnitude
+     - at most 10 %
+     - 0.6521 %
+     - 0.58143 to 0.6521 %
+     - ss_hot
+     - model
+     - met on the schematic
+   * - model_phase_margin (project): Phase margin of the model's loop gain against the transistors' at 50 mA, 2.5 V input, no ESR and no bypass, as a magnitude
+     - at most 5 deg
+     - 1.4349 deg
+     - 0.83513 to 1.4349 deg
+     - ss_cold
      - model
      - met on the schematic
    * - restart_dip_peak (project): Largest output after a 50 us input dip to 0 V at 1 mA, the input back in 1 us
      - at most 1.9 V
-     - 1.8059 V
-     - 1.801 to 1.8059 V
+     - 1.807 V
+     - 1.8019 to 1.807 V
      - ff_hot
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_dip (project): Output 3 ms after the input returns from a 50 us dip to 0 V, at 1 mA
      - at least 1.764, at most 1.836 V
-     - 1.8007 V
-     - 1.7995 to 1.8007 V
+     - 1.8016 V
+     - 1.8005 to 1.8016 V
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_reference_first_peak (project): Largest output after a cold start with the reference up 2 ms before the input, at 1 mA
      - at most 1.9 V
-     - 1.8056 V
-     - 1.7965 to 1.8056 V
+     - 1.8063 V
+     - 1.7976 to 1.8063 V
      - ff_hot
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_reference_first (project): Output 3 ms after the input ramps with the reference already up, at 1 mA
      - at least 1.764, at most 1.836 V
-     - 1.7965 V
-     - 1.7965 to 1.7995 V
+     - 1.7976 V
+     - 1.7976 to 1.8005 V
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - dropout_ramp_ripple (project): Ringing of the output at 50 mA, no ESR and no bypass, with the input swept from 2.2 to 1.6 V and back in 12 ms
      - at most 2 mV
-     - 0.74926 mV
-     - 0.126 to 0.74926 mV
+     - 0.78875 mV
+     - 0.1353 to 0.78875 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - phase_margin_noload (project): Phase margin with no load, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least 45 deg
-     - 48.233 deg
-     - 48.233 to 57.804 deg
-     - tt cbyp=2.2e-06 esr=0 iload=0 vdd=2.5
+     - 46.491 deg
+     - 46.491 to 57.927 deg
+     - ss_hot cbyp=2.2e-06 esr=0 iload=0 vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - phase_floor (project): Least phase of the loop gain where it is above unity, 0.1 to 50 mA, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
+     - at least -180 deg
+     - -169.34 deg
+     - -169.34 to -98.52 deg
+     - ss_cold cbyp=2.2e-06 esr=0 iload=0.0001 vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - phase_floor_noload (project): Least phase of the loop gain where it is above unity with no load, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
+     - at least -180 deg
+     - -170.77 deg
+     - -170.77 to -162.32 deg
+     - ss_cold cbyp=2.2e-06 esr=0 iload=0 vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - limit_onset (project): Output current where the output has fallen 10%, load conductance swept through the limit
+     - at least 60, at most 150 mA
+     - 77.358 mA
+     - 77.358 to 92.806 mA
+     - ss_hot vdd=3.6
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - short_current (project): Largest output current with the output shorted to ground through 0.1 ohm, 0.4 to 0.5 ms after the short; at 2.0 V input the regulator is in dropout and the low-input detector acts
+     - at most 150 mA
+     - 95.726 mA
+     - 78.876 to 95.726 mA
+     - ff_hot vdd=3.6
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - startup_limit (project): Output 3 ms after a cold start into 36 ohm (50 mA), where the soft start's charging current reaches the limit
+     - at least 1.764, at most 1.836 V
+     - 1.7932 V
+     - 1.7932 to 1.7994 V
+     - ss_cold ramp=1e-06
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - short_release_peak (project): Largest output after a 1 ms short through 0.1 ohm is released, at 1 mA
+     - at most 1.9 V
+     - 1.8582 V
+     - 1.8381 to 1.8582 V
+     - ff_hot
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - short_release (project): Output 3 ms after a 1 ms short through 0.1 ohm is released, at 1 mA
+     - at least 1.764, at most 1.836 V
+     - 1.8029 V
+     - 1.8009 to 1.8029 V
+     - ss_hot
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - limit_ripple (project): Output peak to peak from 0.6 to 1 ms while a 10 ohm overload holds the regulator in the limit
+     - at most 2 mV
+     - 0.0494 mV
+     - 0.0028 to 0.0494 mV
+     - ff_hot vdd=3.6
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - line_fall (project): Largest output deviation after an input fall from 3.6 to 2.5 V in 1 us, from the level before it, ESR 0.1 ohm, no bypass, inside the 2% window. The bench sets both input levels, so every corner steps the whole input range at its own process and temperature.
+     - at most 36 mV
+     - 7.583 mV
+     - 3.312 to 7.583 mV
+     - ss_cold iload=0.05
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - line_rise (project): Largest output deviation after an input rise from 2.5 to 3.6 V in 1 us, from the level before it, ESR 0.1 ohm, no bypass, inside the 2% window. The bench sets both input levels, so every corner steps the whole input range at its own process and temperature.
+     - at most 36 mV
+     - 12.236 mV
+     - 3.568 to 12.236 mV
+     - ss_hot iload=0.05
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - psrr_100k (project): Supply rejection at 100 kHz, 50 mA, 2.5 V input, where the output follows the part of the input ripple that GATE does not
+     - at least 30 dB
+     - 38.426 dB
+     - 38.426 to 46.44 dB
+     - ff_hot iload=0.05 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
 
 .. end table ldo
 
-The corners are tt (27 C, 3.3 V), ss_cold (ss devices, wcs passives, -40 C, 2.5 V) and ff_hot (ff devices, bcs passives, 125 C, 3.6 V). Where a row has an input-voltage grid, the corner's own supply is replaced by each listed value. Mismatch rows use 30 fixed-seed samples at tt.
+The corners are tt (27 C, 3.3 V), ss_cold (ss devices, wcs passives, -40 C, 2.5 V), ff_hot (ff devices, bcs passives, 125 C, 3.6 V) and ss_hot (ss devices, wcs passives, 125 C, 2.5 V). Where a row has an input-voltage grid, the corner's own supply is replaced by each listed value. Mismatch rows use 30 fixed-seed samples at tt.
 
 Loop model
 ----------
@@ -251,7 +342,7 @@ From these the model computes:
 - the forward response A0 (1 + s/wz) / ((1 + s/wp)(1 + s/wva)) Af / (1 + s/wg), with wp = wz A_mid / A0, the loop gain T = beta H gm Z with the output impedance Z of 4.7 uF and 1 mOhm, and the output noise of each group as its FB-referred density times abs(T / (1 + T))^2 / beta^2, integrated from 10 Hz to 100 kHz,
 - the output error budget: the systematic offset over beta, three sigma of the offset over beta, three sigma of the divider ratio times 1.8 V, and the load and line regulation, added as a worst case and as a root sum of squares. The reference is outside the budget.
 
-The same bench runs the regulator's load-regulation deck (``benches/dc.sp``) on the same netlist, and model_load_regulation holds the two within 0.5 mV. The project row model_error_budget holds the root sum of squares inside the 36 mV (2%) window of the output rows. The planted fault degeneration_in_rhigh draws and netlists the pair's degeneration in rhigh instead of rppd. In a run at tt outside CI it moved the model's offset sigma from 4.7 to 26 mV and its budget to 118 mV, while the model still agreed with the transistors' load regulation within 0.03 mV. In CI that fault fails model_error_budget.
+The same bench runs the regulator's load-regulation deck (``benches/dc.sp``) on the same netlist, and model_load_regulation holds the two within 0.5 mV. It also runs the stability deck at 50 mA and 2.5 V input with no ESR and no bypass, and the model computes its loop gain with the same output network. The project rows model_crossover and model_phase_margin hold the model's crossover within 10% and its phase margin within 5 deg of the transistors'. The model is 0.8 to 1.4 deg optimistic on the margin, because its single amplifier pole above the mid band rolls off more gently than the transistors do, and its crossover is within 0.7%. The project row model_error_budget holds the root sum of squares inside the 36 mV (2%) window of the output rows. The planted fault degeneration_in_rhigh draws and netlists the pair's degeneration in rhigh instead of rppd. In a run at tt outside CI on the earlier cells (300 kOhm degeneration, 1:1 mirror) it moved the model's offset sigma from 4.7 to 26 mV and its budget to 118 mV, while the model still agreed with the transistors' load regulation within 0.03 mV. In the CI job named above that fault fails model_error_budget.
 
 The model bench's figures, from the CI job named above. The noise bench's .noise result is given beside the model's total.
 
@@ -264,138 +355,201 @@ The model bench's figures, from the CI job named above. The noise bench's .noise
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - Amplifier DC gain FB to VA at 50 mA (dB)
-     - 70.6
-     - 72.06
-     - 65.9
+     - 68.47
+     - 70.23
+     - 63.66
+     - 65.33
    * - Amplifier mid-band gain
-     - 9.713
-     - 9.669
-     - 9.698
+     - 9.685
+     - 9.526
+     - 9.754
+     - 9.673
    * - Shaping zero (Hz)
-     - 188
-     - 156.6
-     - 227.6
+     - 188.8
+     - 157.2
+     - 228.7
+     - 153.1
    * - Follower gain VA to GATE at 50 mA
      - 0.987
      - 0.9833
      - 0.9882
+     - 0.9839
    * - DC loop gain at 50 mA, ideal current load (dB)
-     - 112.3
-     - 110.2
-     - 107.7
+     - 110.1
+     - 108.3
+     - 105.4
+     - 100.8
    * - Systematic offset at FB, 1 mA (mV)
-     - -0.2143
-     - -0.2757
-     - -0.5999
+     - 0.447
+     - 0.3437
+     - 0.08254
+     - 0.08123
    * - Offset sigma at FB, 30 seeds (mV)
-     - 4.703
-     - 4.588
-     - 4.726
+     - 3.122
+     - 2.975
+     - 3.199
+     - 3.238
    * - Divider ratio sigma, 30 seeds (%)
-     - 0.1667
-     - 0.1668
-     - 0.1666
+     - 0.1677
+     - 0.1678
+     - 0.1675
+     - 0.1678
    * - Load regulation 0.1 to 50 mA, model (mV)
-     - 0.1968
-     - 0.132
-     - 0.5235
+     - 0.2533
+     - 0.1655
+     - 0.6836
+     - 0.462
    * - Load regulation 0.1 to 50 mA, transistors (mV)
-     - 0.2008
-     - 0.1362
-     - 0.5275
+     - 0.2739
+     - 0.1861
+     - 0.6983
+     - 0.4912
    * - Model less transistors (mV)
-     - 0.003992
-     - 0.004272
-     - 0.003973
+     - 0.02061
+     - 0.02056
+     - 0.01478
+     - 0.0292
+   * - Model less transistors, share of the transistors' figure (%)
+     - 7.525
+     - 11.05
+     - 2.117
+     - 5.945
    * - Line regulation 2.5 to 3.6 V at 1 mA, model (mV)
-     - -0.1049
-     - 0.03297
-     - -0.002318
+     - -0.03713
+     - -0.06803
+     - 0.1851
+     - -0.04631
    * - Budget: systematic offset at the output (mV)
-     - 0.3214
-     - 0.4135
-     - 0.8999
+     - 0.6705
+     - 0.5155
+     - 0.1238
+     - 0.1218
    * - Budget: offset mismatch, 3 sigma (mV)
-     - 21.16
-     - 20.65
-     - 21.27
+     - 14.05
+     - 13.39
+     - 14.4
+     - 14.57
    * - Budget: divider mismatch, 3 sigma (mV)
-     - 9.003
-     - 9.007
-     - 8.995
+     - 9.054
+     - 9.059
+     - 9.046
+     - 9.058
    * - Budget: load regulation (mV)
-     - 0.1968
-     - 0.132
-     - 0.5235
+     - 0.2533
+     - 0.1655
+     - 0.6836
+     - 0.462
    * - Budget: line regulation (mV)
-     - 0.1049
-     - 0.03297
-     - 0.002318
+     - 0.03713
+     - 0.06803
+     - 0.1851
+     - 0.04631
    * - Output error, worst case (mV)
-     - 30.79
-     - 30.23
-     - 31.69
+     - 24.07
+     - 23.19
+     - 24.43
+     - 24.26
    * - Output error, root sum of squares (mV)
-     - 23
-     - 22.53
-     - 23.12
+     - 16.73
+     - 16.17
+     - 17.02
+     - 17.16
+   * - Crossover at 50 mA and 2.5 V, model (Hz)
+     - 6.917e+04
+     - 7.243e+04
+     - 6.253e+04
+     - 5.882e+04
+   * - Crossover at 50 mA and 2.5 V, transistors (Hz)
+     - 6.96e+04
+     - 7.286e+04
+     - 6.289e+04
+     - 5.92e+04
+   * - Phase margin at 50 mA and 2.5 V, model (deg)
+     - 69.79
+     - 67.26
+     - 72.99
+     - 70.67
+   * - Phase margin at 50 mA and 2.5 V, transistors (deg)
+     - 68.68
+     - 65.83
+     - 72.16
+     - 69.49
    * - Output noise 10 Hz to 100 kHz at 50 mA, model (uV)
-     - 115.4
-     - 103.8
-     - 129.3
+     - 99.72
+     - 90.94
+     - 109.5
+     - 120.7
    * - Output noise, .noise of the regulator (uV)
-     - 117.2
-     - 105.9
-     - 130.8
+     - 100.4
+     - 91.73
+     - 110.1
+     - 121.6
    * - Noise of the sinks at the output (uV)
-     - 65.82
-     - 58.03
-     - 73.38
-   * - Noise of the tails at the output (uV)
-     - 64.81
-     - 56.6
-     - 76.05
+     - 63.25
+     - 56.23
+     - 70.08
+     - 77.9
    * - Noise of the mirror at the output (uV)
-     - 42.01
-     - 39.36
-     - 44.85
-   * - Noise of the degeneration at the output (uV)
-     - 30.56
-     - 28.74
-     - 32.32
+     - 48.39
+     - 45.76
+     - 51.27
+     - 57.58
    * - Noise of the input pair at the output (uV)
-     - 26.33
-     - 24.13
-     - 29.47
-   * - Noise of the bias reference at the output (uV)
-     - 23.72
-     - 22.93
-     - 24.56
+     - 29.99
+     - 27.88
+     - 32.87
+     - 35.98
    * - Noise of the core bias at the output (uV)
-     - 17.53
-     - 17.03
-     - 18.35
+     - 28.47
+     - 25.62
+     - 32.49
+     - 35.89
+   * - Noise of the degeneration at the output (uV)
+     - 25.15
+     - 23.59
+     - 26.67
+     - 29.25
+   * - Noise of the tails at the output (uV)
+     - 24.7
+     - 22.34
+     - 27.73
+     - 30.34
    * - Noise of the soft start at the output (uV)
      - 17.34
      - 14.56
      - 21.07
-   * - Noise of the shaping at the output (uV)
-     - 11.28
-     - 10.68
-     - 11.91
+     - 19.03
+   * - Noise of the bias reference at the output (uV)
+     - 10.88
+     - 9.231
+     - 12.54
+     - 12.85
    * - Noise of the divider at the output (uV)
-     - 9.535
-     - 9.944
-     - 8.89
+     - 9.529
+     - 9.921
+     - 8.894
+     - 9.797
+   * - Noise of the other at the output (uV)
+     - 7.974
+     - 7.62
+     - 8.357
+     - 9.275
+   * - Noise of the shaping at the output (uV)
+     - 7.961
+     - 7.606
+     - 8.347
+     - 9.258
    * - Noise of the buffer at the output (uV)
-     - 3.449
-     - 3.203
-     - 3.796
+     - 3.459
+     - 3.248
+     - 3.775
+     - 4.2
 
 .. end table model
 
-The model and .noise agree within 2% on the output noise at every corner. The noise stays above the 40 uV stretch goal because of the current noise of the folding sinks and the PMOS tails, 66 and 65 uV of the 115 uV at tt, followed by the mirror (42 uV) and the rppd degeneration (31 uV). The degeneration sets Gm near 5 uS, so every current source on the folding nodes is referred to the input by 1/Gm, which is the same mechanism that sets the offset. The input pair itself gives 26 uV and the divider 10 uV.
+The model and .noise agree within 1% on the output noise at every corner. The noise stays above the 40 uV stretch goal because of the current noise of the folding sinks (63 uV of the 100 uV at tt) and the mirror (48 uV), followed by the input pair (30 uV), the core's bias (28 uV), the rppd degeneration and the PMOS tails (25 uV each). The degeneration sets Gm near 5 uS, so every current source on the folding nodes is referred to the input by 1/Gm, which is the same mechanism that sets the offset. The divider gives 10 uV.
 
 Load step
 ---------
@@ -411,40 +565,50 @@ The undershoot row reads the lowest output after a 1 to 50 mA step in 1 us. The 
      - Release overshoot (mV)
      - Release settling to 2 mV (ms)
    * - tt, 2.5 V
-     - 47.0
-     - 2.74
-     - 44.0
+     - 47.5
+     - 2.75
+     - 44.4
      - 2.68
    * - tt, 3.6 V
-     - 46.4
+     - 46.6
      - 2.73
      - 43.5
      - 2.67
    * - ss_cold, 2.5 V
-     - 42.4
-     - 3.18
-     - 40.1
-     - 3.12
+     - 43.3
+     - 3.19
+     - 40.8
+     - 3.13
    * - ss_cold, 3.6 V
-     - 41.8
+     - 42.4
      - 3.16
-     - 39.5
+     - 39.9
      - 3.11
    * - ff_hot, 2.5 V
-     - 55.2
-     - 2.39
+     - 55.3
+     - 2.38
      - 50.8
      - 2.30
    * - ff_hot, 3.6 V
-     - 54.6
-     - 2.38
-     - 50.2
-     - 2.29
+     - 54.4
+     - 2.39
+     - 49.8
+     - 2.27
+   * - ss_hot, 2.5 V
+     - 57.7
+     - 3.60
+     - 53.3
+     - 3.50
+   * - ss_hot, 3.6 V
+     - 56.7
+     - 3.58
+     - 52.4
+     - 3.48
 
 Block figures
 -------------
 
-From ``make review`` on the cells of commit 96de39b, 2026-12-25, which differ from the current cells in comments only: ``signoff sim`` of the open_loop bench at 0.1 and 50 mA (regulator with the extracted core), and of the buffer bench (buffer schematic alone, driving the pass device) and the bias bench (schematic).
+From ``make review`` on the cells of commit ad77fbc, 2026-12-25, outside CI: ``signoff sim`` of the open_loop bench at 0.1 and 50 mA (regulator with the extracted core), and of the buffer bench (buffer schematic alone, driving the pass device) and the bias bench (schematic), at the four corners.
 
 .. list-table::
    :header-rows: 1
@@ -453,57 +617,69 @@ From ``make review`` on the cells of commit 96de39b, 2026-12-25, which differ fr
      - tt
      - ss_cold
      - ff_hot
+     - ss_hot
    * - Amplifier mid-band gain A_mid, 50 mA
-     - 9.88
-     - 9.85
-     - 9.85
+     - 9.84
+     - 9.69
+     - 9.89
+     - 9.80
    * - Amplifier DC gain, 0.1 mA / 50 mA (dB)
-     - 68.0 / 70.6
-     - 71.5 / 72.1
-     - 58.6 / 65.9
+     - 65.4 / 67.9
+     - 68.8 / 69.5
+     - 56.1 / 63.4
+     - 62.1 / 64.9
    * - Amplifier output pole, 50 mA (kHz)
-     - 198
-     - 182
-     - 215
+     - 191
+     - 174
+     - 209
+     - 170
    * - Gate pole, 50 mA (MHz)
-     - 22.5
-     - 20.3
-     - 23.0
+     - 21.9
+     - 19.7
+     - 22.2
+     - 17.6
    * - Follower gain VA to GATE, 50 mA
      - 0.987
      - 0.983
      - 0.988
+     - 0.984
    * - Peaking of VA to GATE, 0.1 mA / 50 mA, extracted core (dB)
-     - 3.0 / 1.6
-     - 2.4 / 0.9
-     - 2.7 / 1.6
+     - 2.8 / 1.5
+     - 2.2 / 0.9
+     - 2.6 / 1.5
+     - 1.8 / 0.9
    * - Peaking of VA to GATE, buffer schematic alone, worst of 0.1 and 50 mA (dB)
      - 0.58
      - 0.28
      - 0.57
+     - 0.21
    * - Feedback-node pole (MHz)
-     - 136
+     - 137
      - 96
-     - 221
+     - 223
+     - 138
    * - Reference output IBN (uA)
      - 2.01
      - 1.39
      - 3.03
+     - 2.41
    * - Pair-unit gm at IBN/2 (uS)
      - 19.2
      - 17.4
      - 21.0
+     - 17.0
    * - Buffer supply current at 50 mA (uA)
      - 33.7
      - 33.2
      - 34.4
+     - 33.3
 
-The follower's local loop has no break point in the drawn core, so it is read from the peaking of the VA to GATE response. Its wiring capacitance raises the peaking from under 0.6 dB on the schematic to 2.4 to 3.0 dB at 0.1 mA, well above the loop's crossover.
+The follower's local loop has no break point in the drawn core, so it is read from the peaking of the VA to GATE response. Its wiring capacitance raises the peaking from under 0.6 dB on the schematic to 1.8 to 2.8 dB at 0.1 mA, well above the loop's crossover.
 
 Plots
 -----
 
-Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the CI job named above, commit f2c1275, without simulating again. Each figure names that run.
+Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the CI job named above, commit ad77fbc, without simulating again. Each figure names that run.
 
 .. image:: loop_gain.png
 
@@ -511,11 +687,11 @@ Loop gain at the point of least phase margin of each corner, over the locked gri
 
 .. image:: load_regulation.png
 
-Output against load current at the three corners, with 2.5 and 3.6 V input.
+Output against load current at the four corners, with 2.5 and 3.6 V input.
 
 .. image:: load_step.png
 
-The 1 to 50 mA step, the 5 ms hold and the release at 2.5 V input, with 0.1 ohm ESR and no bypass, at the three corners.
+The 1 to 50 mA step, the 5 ms hold and the release at 2.5 V input, with 0.1 ohm ESR and no bypass, at the four corners.
 
 .. image:: psrr.png
 
@@ -533,31 +709,124 @@ Cold start at 1 mA with 1 us and 1 ms input ramps.
 
 Restart at 1 mA after a 50 us dip of the input to 0 V, and a start with the reference up 2 ms before the input.
 
+.. image:: line_step.png
+
+The output on input steps between 3.6 and 2.5 V in 1 us at 50 mA, with 0.1 ohm ESR and no bypass, against its level at each edge.
+
+.. image:: limit.png
+
+Output against load current through the current limit, the load swept as a conductance, at both inputs.
+
 .. image:: low_input.png
 
 Output and GATE at 0.1 mA with the input swept down from the corner's supply to 1.6 V.
 
 .. image:: core_layout.png
 
-The drawn core, 444 by 564 um: the 30 shaping units and, below them, the 6 soft-start units; the PMOS row, the channel of net tracks and the NMOS row with its substrate tie strip; the rhigh and rppd meanders at the lower right. Made by ``layout/plot.py`` from build/layout/core.gds of the same commit.
+The drawn core, 637 by 565 um (359,900 um2): the 30 shaping units and, below them, the 6 soft-start units and the feed capacitor; the PMOS row, the channel of net tracks and the NMOS row with its substrate tie strip; the rhigh and rppd meanders below, the shaping resistor's two halves in their NWell among them; the risers at the spine; and the current limit's block right of the spine, with its 5 pF error capacitor, its devices and its resistor meanders. Made by ``layout/plot.py`` from build/layout/core.gds of the same commit.
+
+Input steps and rejection at 100 kHz
+------------------------------------
+
+The shaping array's bottom plates are the mirror diode's net and carry about 1.15 pF to the substrate in the extraction. On an input edge of 1.1 V/us that capacitance draws about 1.3 uA through the diode, and the mirror's copy would hand the same current to VA, which the 4 MOhm shaping resistor turns into volts. Before the repair an input fall from 3.6 to 2.5 V in 1 us at 50 mA lifted the output by 142 mV at tt, and the rejection at 100 kHz was 14 to 17 dB. A 27 um cap_cmim from VIN onto the diode side's folding node now carries the plates' charge through that side's cascode, so the diode current and VA hold while the mirror follows the input. The mirror is 2:1, with 2 uA in the diode and 1 uA in the copy, so that cascode has more current than the feed capacitor takes on a rising input, and the shaping resistor sits in an NWell on VIN. The attempts that failed are in the failure log.
+
+The line_step bench steps the input between 3.6 and 2.5 V in 1 us, both ways, at 50 mA and at 1 mA with 0.1 ohm ESR and no bypass. Its levels are its own, so every corner steps the whole input range. From the CI job named above, the largest deviation of the output from its level at the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fall, 1 mA (mV)
+     - Fall, 50 mA (mV)
+     - Rise, 1 mA (mV)
+     - Rise, 50 mA (mV)
+     - Rejection at 100 kHz, 50 mA, 2.5 V (dB)
+   * - tt
+     - 3.6
+     - 4.8
+     - 3.7
+     - 8.0
+     - 46.4
+   * - ss_cold
+     - 3.7
+     - 7.6
+     - 3.8
+     - 10.6
+     - 42.9
+   * - ff_hot
+     - 3.3
+     - 7.6
+     - 3.6
+     - 6.6
+     - 38.4
+   * - ss_hot
+     - 3.6
+     - 6.9
+     - 3.7
+     - 12.2
+     - 44.9
+
+The limit for each edge is the 2% window, 36 mV (project rows line_fall and line_rise), and 30 dB for the rejection at 100 kHz (project row psrr_100k).
+
+Current limit
+-------------
+
+A replica finger of 10 um sits in the pass device's array and carries 1/1960 of its current while a common-gate pair holds its drain near VOUT, so it reads the pass device correctly in saturation and in dropout. Its current in an rppd is compared with a quarter of VREF by a PMOS pair biased from IBN, whose output integrates on a 5 pF error node. Past the threshold an NMOS follower from the error node lifts VA, so the buffer drives GATE back itself, and a second NMOS takes the low-input detector's excess off DROPOUT. A fast path charges the error node within about 1 us of a hard short. The limit draws about 1 uA of supply current: the quiescent current at tt and 3.6 V is 80.6 uA in the CI job above, against 79.6 uA before the limit was added.
+
+From the CI job named above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output 10% low, 2.5 / 3.6 V (mA)
+     - Short through 0.1 ohm, 2.0 / 3.6 V (mA)
+     - Peak after a 1 ms short, 1 mA (V)
+     - Start-up into 36 ohm, 3 ms, 1 us / 1 ms ramp (V)
+   * - tt
+     - 86.8 / 86.7
+     - 88.7 / 89.8
+     - 1.847
+     - 1.7975 / 1.7990
+   * - ss_cold
+     - 80.0 / 79.8
+     - 82.1 / 83.1
+     - 1.838
+     - 1.7932 / 1.7958
+   * - ff_hot
+     - 92.7 / 92.8
+     - 94.5 / 95.7
+     - 1.858
+     - 1.7988 / 1.7994
+   * - ss_hot
+     - 77.4 / 77.4
+     - 78.9 / 79.8
+     - 1.847
+     - 1.7943 / 1.7965
+
+The limits are 60 to 150 mA for the onset (limit_onset), at most 150 mA into the short (short_current, at 2.0 V input the low-input detector is active), at most 1.9 V after the short's release (short_release_peak) and the 2% window 3 ms after it (short_release) and after the start-up into 36 ohm (startup_limit). Held in the limit by a 10 ohm overload the output ripples by at most 0.05 mV peak to peak (limit_ripple, at most 2 mV).
+
+The IP has no thermal protection. A sustained short dissipates up to 0.34 W in the pass device at 3.6 V input and 0.19 W at 2.0 V (short current times input voltage, from the figures above), so the chip's own thermal shutdown must handle a short that lasts.
 
 Low input
 ---------
 
-Below the specified 2.5 V the output stays regulated down to about 1.85 V input at all three corners, and below that it follows the input. At 0.1 mA the input less output from 1.8 V down to 1.6 V is at most 21.6 mV (ss_cold, low_input_follow in the tables above). At 50 mA and ss_cold, between about 1.83 and 1.72 V input, the low-input detector holds the output near 1.68 V through its own loop, which a diode replica of the pass device on GATE damps to 75 deg of margin at 1.8 V input (single stability run, drawn core). The dropout sweep row shows no ringing there. Once FB falls below the soft-started reference, the detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. Nothing below 1.6 V input was run.
+Below the specified 2.5 V the output stays regulated until the input nears the dropout, and below that it follows the input. Once FB falls below the soft-started reference, the detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. At 0.1 mA the input less output from 1.8 V down to 1.6 V is at most 0.73 mV (low_input_follow), and with the input swept from 2.2 to 1.6 V and back at 50 mA the output rings by at most 0.79 mV (dropout_ramp_ripple). On the earlier cells, with the 1:1 mirror, the detector held the output near 1.68 V through its own loop between about 1.83 and 1.72 V input at ss_cold and 50 mA, with 75 deg of margin at 1.8 V input in a single stability run. That loop margin was not measured again on the current cells. Nothing below 1.6 V input was run.
 
 Start-up and restart
 --------------------
 
-The reference reaches the amplifier through a 0.3 ms soft start (5 MOhm, 60 pF). The start-up hold holds GATE at VIN for about 1 us after every power-up, while the reference current is below half its value, and empties the soft-start capacitor meanwhile. A cold start, a restart after a 50 us dip of the input to 0 V, and a start with the reference up 2 ms before the input therefore all follow the soft start. Their rows are in the tables above.
+The reference reaches the amplifier through a soft start of about 0.18 ms at tt (6 MOhm of rhigh and 30 pF of cap_cmim, 0.1 to 0.3 ms over the corners). The start-up hold holds GATE at VIN for about 1 us after every power-up, while the reference current is below half its value, and empties the soft-start capacitor meanwhile. A cold start, a restart after a 50 us dip of the input to 0 V, and a start with the reference up 2 ms before the input therefore all follow the soft start. Their rows are in the tables above.
 
 Known limits
 ------------
 
-- Output noise is 105.9 to 130.8 uV from 10 Hz to 100 kHz, against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the current noise of the folding sinks, the tails and the mirror to the input (Loop model above).
-- The gate pole is 20 to 23 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
-- The buffer draws 28 to 29 uA at no load, against 10 uA in the plan, and the divider 40 uA; the quiescent current at tt is in the tables above, within the 90 uA of the specification.
-- With no load the phase margin is 48 to 58 deg over the grid, the smallest of any load, because the 40 uA of the divider is all that the pass device carries. At the crossing of ss devices at 125 C with wcs passives it falls to 46 deg (``make crossings``).
-- The load step recovers on the shaping time constant of about 1 ms, so the undershoot is a plateau, not a spike. The output is within 2 mV of its final value 2.4 to 3.2 ms after the step (Load step above).
-- The start-up hold releases at 0.24 to 0.69 of the full IBN over the corners, not at exactly half.
-- The reference output IBN spreads from -31% to +51% over the corners, which keeps the pair-unit gm within -10% to +9%.
+- Output noise is 91.7 to 121.6 uV from 10 Hz to 100 kHz, against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the current noise of the folding sinks, the mirror and the tails to the input (Loop model above).
+- The gate pole is 17.6 to 22.2 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
+- The buffer draws 33 to 34 uA at 50 mA, against 10 uA in the plan, and the divider 40 uA. The quiescent current at tt is in the tables above, within the 90 uA of the specification.
+- With no load the phase margin is 46.5 deg at ss_hot (2.5 V, no ESR, 2.2 uF), the smallest figure of the design, because the 40 uA of the divider is all that the pass device carries.
+- The load step recovers on the shaping time constant of about 1 ms, so the undershoot is a plateau, not a spike. The output is within 2 mV of its final value 2.4 to 3.6 ms after the step (Load step above).
+- After a 1 ms short is released the output overshoots to 1.838 to 1.858 V at 1 mA, inside the 1.9 V of its row. When the output comes back, the pass device still carries the limit current, and its gate must rise about 0.5 V while the amplifier has only its mid-band gain.
+- The current limit has no foldback, and the IP has no thermal protection (Current limit above).
+- The start-up hold releases at 0.24 to 0.69 of the full IBN over the corners, not at exactly half. These figures are from the three original corners.
+- The reference output IBN spreads from -31% to +51% over the corners, which keeps the pair-unit gm within -10% to +9%. These figures are from the three original corners.

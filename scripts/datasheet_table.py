@@ -7,7 +7,7 @@ signoff/NAME.limits.toml does not hold is marked as the project's own. The
 README gets the same rows, shorter, between '<!-- begin table NAME -->' and
 '<!-- end table NAME -->'. Each row names its source, the model or the
 netlists its bench simulates. Where the run has a model bench, its figures at
-the three corners replace the '.. begin table model' block.
+every locked corner replace the '.. begin table model' block.
 """
 import json
 import re
@@ -132,7 +132,8 @@ def markdown_table(rows, locked, source):
 
 
 # MODEL FIGURES
-MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODEL_CORNERS = [corner["name"] for corner in
+                 tomllib.loads((ROOT / "signoff" / "ldo.limits.toml").read_text())["corner"]]
 MODEL_FIGURES = [
     ("amp_dc_db", "Amplifier DC gain FB to VA at 50 mA (dB)"),
     ("amp_mid", "Amplifier mid-band gain"),
@@ -145,6 +146,7 @@ MODEL_FIGURES = [
     ("load_reg_model_mv", "Load regulation 0.1 to 50 mA, model (mV)"),
     ("load_reg_transistor_mv", "Load regulation 0.1 to 50 mA, transistors (mV)"),
     ("load_reg_error_mv", "Model less transistors (mV)"),
+    ("load_reg_error_pct", "Model less transistors, share of the transistors' figure (%)"),
     ("line_reg_model_mv", "Line regulation 2.5 to 3.6 V at 1 mA, model (mV)"),
     ("budget_systematic_offset_mv", "Budget: systematic offset at the output (mV)"),
     ("budget_offset_mismatch_mv", "Budget: offset mismatch, 3 sigma (mV)"),
@@ -153,6 +155,10 @@ MODEL_FIGURES = [
     ("budget_line_regulation_mv", "Budget: line regulation (mV)"),
     ("error_worst_mv", "Output error, worst case (mV)"),
     ("error_rss_mv", "Output error, root sum of squares (mV)"),
+    ("crossover_model_hz", "Crossover at 50 mA and 2.5 V, model (Hz)"),
+    ("crossover_transistor_hz", "Crossover at 50 mA and 2.5 V, transistors (Hz)"),
+    ("pm_model_deg", "Phase margin at 50 mA and 2.5 V, model (deg)"),
+    ("pm_transistor_deg", "Phase margin at 50 mA and 2.5 V, transistors (deg)"),
     ("noise_model_uvrms", "Output noise 10 Hz to 100 kHz at 50 mA, model (uV)"),
 ]
 FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
@@ -177,7 +183,8 @@ def model_table(folder):
     runs = {corner: bench_figures(folder / "spec" / "model" / corner / "command.log") for corner in MODEL_CORNERS}
     noise = {}
     for corner in MODEL_CORNERS:
-        figures = bench_figures(folder / "spec" / "noise" / f"{corner}_iload_0.05" / "run.log")
+        # The noise bench's figure is printed by its post step, which judges the run's operating point.
+        figures = bench_figures(folder / "spec" / "noise" / f"{corner}_iload_0.05" / "post.log")
         if "noise_uvrms" not in figures:
             raise TableError(f"the noise bench printed no noise_uvrms at {corner}")
         noise[corner] = figures["noise_uvrms"]

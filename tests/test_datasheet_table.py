@@ -102,7 +102,7 @@ def test_sources_of_the_drawn_core():
     assert set(datasheet_table.sources("core").values()) == {"extracted layout"}
 
 
-def write_model_run(folder, corners=("tt", "ss_cold", "ff_hot"), drop=None):
+def write_model_run(folder, corners=("tt", "ss_cold", "ff_hot", "ss_hot"), drop=None):
     for corner in corners:
         lines = [f"{name} = {k + 1}.5" for k, (name, _) in enumerate(datasheet_table.MODEL_FIGURES)
                  if name != drop]
@@ -110,19 +110,19 @@ def write_model_run(folder, corners=("tt", "ss_cold", "ff_hot"), drop=None):
         (folder / "spec" / "model" / corner).mkdir(parents=True)
         (folder / "spec" / "model" / corner / "command.log").write_text("\n".join(lines) + "\n")
         (folder / "spec" / "noise" / f"{corner}_iload_0.05").mkdir(parents=True)
-        (folder / "spec" / "noise" / f"{corner}_iload_0.05" / "run.log").write_text("noise_uvrms = 117.2\n")
+        (folder / "spec" / "noise" / f"{corner}_iload_0.05" / "post.log").write_text("noise_uvrms = 117.2\n")
 
 
 def test_model_table(tmp_path):
     write_model_run(tmp_path)
     table = datasheet_table.model_table(tmp_path).splitlines()
-    assert table[3:7] == ["   * - Figure", "     - tt", "     - ss_cold", "     - ff_hot"]
+    assert table[3:8] == ["   * - Figure", "     - tt", "     - ss_cold", "     - ff_hot", "     - ss_hot"]
     assert "   * - Output error, root sum of squares (mV)" in table
     index = table.index("   * - Output noise, .noise of the regulator (uV)")
     assert table[index + 1] == "     - 117.2"
     # contributors by size, the negligible one left out
     sinks = table.index("   * - Noise of the sinks at the output (uV)")
-    assert table.index("   * - Noise of the tails at the output (uV)") == sinks + 4
+    assert table.index("   * - Noise of the tails at the output (uV)") == sinks + 5
     assert not any("other" in line for line in table)
 
 
