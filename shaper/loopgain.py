@@ -63,19 +63,9 @@ class LoopGainError(Exception):
 
 def read_run(path):
     """Return the frequency grid and one complex array per probe vector."""
-    lines = tables.text_lines(path, LoopGainError)
-    if not lines:
-        raise LoopGainError(f"{path} is empty")
-    if lines[0].split() != HEADER:
-        raise LoopGainError(
-            f"{path}: header is not '{' '.join(HEADER)}' "
-            "(wrdata needs wr_singlescale and wr_vecnames)")
-
-    data = tables.numeric_rows(path, lines[1:], len(HEADER), LoopGainError, first_line=2)
-
+    data = tables.headed_rows(path, HEADER, LoopGainError)
     frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise LoopGainError(f"{path}: frequencies are not positive and increasing")
+    tables.check_frequencies(path, frequency, LoopGainError)
 
     vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
                for k, name in enumerate(VECTORS)}

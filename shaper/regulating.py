@@ -53,17 +53,8 @@ class RegulatingError(Exception):
 # READING
 
 def read_table(path, header):
-    lines = tables.text_lines(path, RegulatingError)
-    if not lines:
-        raise RegulatingError(f"{path} is empty")
-    if lines[0].split() != header:
-        raise RegulatingError(
-            f"{path}: header is not '{' '.join(header)}' "
-            "(wrdata needs wr_singlescale and wr_vecnames)")
-    data = tables.numeric_rows(path, lines[1:], len(header), RegulatingError, first_line=2)
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise RegulatingError(f"{path}: frequencies are not positive and increasing")
+    data = tables.headed_rows(path, header, RegulatingError)
+    tables.check_frequencies(path, data[:, 0], RegulatingError)
     return data
 
 

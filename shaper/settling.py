@@ -21,13 +21,7 @@ class SettlingError(Exception):
 
 def read_table(path, header):
     """Return the rows of a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = tables.text_lines(path, SettlingError)
-    if not lines:
-        raise SettlingError(f"{path} is empty")
-    if lines[0].split() != header:
-        raise SettlingError(f"{path}: header is not '{' '.join(header)}'")
-
-    data = tables.numeric_rows(path, lines[1:], len(header), SettlingError, first_line=2)
+    data = tables.headed_rows(path, header, SettlingError)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SettlingError(f"{path}: first column is not increasing")
     return data

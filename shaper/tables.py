@@ -29,3 +29,18 @@ def numeric_rows(path, lines, count, error, first_line=1):
         bad = int(np.argmax(~np.all(np.isfinite(data), axis=1))) + first_line
         raise error(f"{path}:{bad}: value is not finite")
     return data
+
+
+def headed_rows(path, header, error):
+    """The rows of a wrdata file written with wr_singlescale and wr_vecnames, under exactly this header."""
+    lines = text_lines(path, error)
+    if not lines:
+        raise error(f"{path} is empty")
+    if lines[0].split() != header:
+        raise error(f"{path}: header is not '{' '.join(header)}' (wrdata needs wr_singlescale and wr_vecnames)")
+    return numeric_rows(path, lines[1:], len(header), error, first_line=2)
+
+
+def check_frequencies(path, frequency, error):
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise error(f"{path}: frequencies are not positive and increasing")
