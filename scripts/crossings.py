@@ -5,6 +5,7 @@ crossings, runs `signoff sim` there, and prints one line a bench and corner.
 """
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -13,8 +14,8 @@ FOLDER = ROOT / "build" / "crossings"
 
 # CROSSINGS
 # process, temperature, input, passives
+# ss at 125 C with wcs passives is the locked corner ss_hot, so it is not repeated here.
 CROSSINGS = [
-    ("ss_hot_wcs", "ss", 125, 2.5, "wcs"),
     ("ss_hot_bcs", "ss", 125, 2.5, "bcs"),
     ("ff_cold_bcs", "ff", -40, 3.6, "bcs"),
     ("ff_hot_low", "ff", 125, 2.5, "bcs"),
@@ -31,6 +32,10 @@ BENCHES = [
     ("startup_noload", ["ramp=1e-6"]),
     ("stability", ["vdd=2.5,iload=0,esr=0,cbyp=2.2e-6", "vdd=3.6,iload=1e-4,esr=0,cbyp=2.2e-6",
                    "vdd=2.5,iload=5e-2,esr=1,cbyp=2.2e-7"]),
+    ("psrr", ["vdd=2.5,iload=5e-2"]),
+    ("line_step", ["iload=5e-2"]),
+    ("limit", ["vdd=3.6"]),
+    ("short", ["vdd=2.0"]),
 ]
 
 
@@ -68,13 +73,16 @@ def run(bench, corner, point):
     return lines
 
 
+def crossing_lines(name):
+    return [line for bench, points in BENCHES for point in points or [""] for line in run(bench, name, point)]
+
+
 def main():
     write_configuration()
-    for name, *_ in CROSSINGS:
-        for bench, points in BENCHES:
-            for point in points or [""]:
-                for line in run(bench, name, point):
-                    print(line, flush=True)
+    # One worker a crossing; each writes only its own run folders.
+    with ThreadPoolExecutor(max_workers=len(CROSSINGS)) as pool:
+        for lines in pool.map(crossing_lines, [name for name, *_ in CROSSINGS]):
+            print("\n".join(lines), flush=True)
 
 
 if __name__ == "__main__":
