@@ -237,6 +237,21 @@ def pmos_drop(point, net):
     ends[net].append(point.x)
 
 
+def riser(net, metal, x, height, edge):
+    """An M4 riser at x from the net's track up to a capacitor plate stub at height, reaching left to edge."""
+    via(x, track[net], "Metal3", "Metal4")
+    ends[net].append(x)
+    rect("Metal4", x - 1.0, track[net], x + 1.0, height)
+    if metal == "Metal5":
+        stack = {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 3, "vn_rows": 3}
+        rect("Metal5", edge, height - 1.0, x, height + 1.0)
+    else:
+        stack = {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 3, "vn_rows": 3,
+                 "vt1_columns": 2, "vt1_rows": 2}
+        rect("TopMetal1", edge - 1.0, height - 1.0, x, height + 1.0)
+    place("via_stack", stack, db.DCplxTrans(db.DVector(x, height)))
+
+
 # TRANSISTORS
 def transistor(kind, w, l, ng, drain, gate, source, x, tie):
     """One PCell with its gate strap, drawn with the gate towards the channel."""
@@ -283,17 +298,42 @@ def row(kind, devices, x, tie=None):
     return x
 
 
+def nmos_ties(start, end):
+    """Substrate tie strip under an NMOS row from start to end, its riser to the VSS track, and the oxide."""
+    tap("ptap1", start - 1.0, end, -DEPTH - 1.0)
+    rect("Metal2", start - 0.5 - WIRE / 2, -DEPTH - 0.5, start - 0.5 + WIRE / 2, track["VSS"])
+    via(start - 0.5, -DEPTH - 0.5, "Metal1", "Metal2")
+    via(start - 0.5, track["VSS"], "Metal2", "Metal3")
+    ends["VSS"].append(start - 0.5)
+    rect("ThickGateOx", start - 0.5, -DEPTH + 1.0, end, 1.0)
+
+
+def vin_well(start, end, oxide_start):
+    """The shared NWell of the PMOS devices on VIN from start to end, its tie strip and drop, and the oxide."""
+    tap("ntap1", start - 1.0, end, PMOS_ROW + DEPTH)
+    rect("NWell", start - 1.2, PMOS_ROW - 1.0, end + 0.24, PMOS_ROW + DEPTH + 1.24)
+    pmos_drop(db.DPoint(end - 0.5, PMOS_ROW + DEPTH + 0.5), "VIN")
+    rect("ThickGateOx", oxide_start, PMOS_ROW - 1.0, end, PMOS_ROW + DEPTH - 1.0)
+
+
+def resistor(kind, w, l, b, x):
+    """A resistor PCell hung below the NMOS row with its left edge at x; returns the cell, its placement and box."""
+    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
+    box = cell.dbbox()
+    if b % 2:
+        trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
+    else:
+        trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans, box
+
+
 # NMOS ROW
 x = 2.0
 nmos_start = x
 x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS, x, tie="VSS")
 nmos_end = x
-tap("ptap1", nmos_start - 1.0, nmos_end, -DEPTH - 1.0)
-rect("Metal2", nmos_start - 0.5 - WIRE / 2, -DEPTH - 0.5, nmos_start - 0.5 + WIRE / 2, track["VSS"])
-via(nmos_start - 0.5, -DEPTH - 0.5, "Metal1", "Metal2")
-via(nmos_start - 0.5, track["VSS"], "Metal2", "Metal3")
-ends["VSS"].append(nmos_start - 0.5)
-rect("ThickGateOx", nmos_start - 0.5, -DEPTH + 1.0, nmos_end, 1.0)
+nmos_ties(nmos_start, nmos_end)
 
 # RESISTORS
 # A pin net without a channel track is strapped in Metal1 to its neighbour's pin.
@@ -302,15 +342,9 @@ x += 2.0
 strap = {}
 well = None
 for index, (name, kind, w, l, b, first, second, bulk) in enumerate(RESISTORS):
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
-    box = cell.dbbox()
     if bulk != "VSS" and well is None:
         x += WELL_MARGIN
-    if b % 2:
-        trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
-    else:
-        trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    cell, trans, box = resistor(kind, w, l, b, x)
     for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
         if net in track:
             nmos_rise(point, net)
@@ -339,10 +373,7 @@ x = row("pmosHV", INPUT_PAIR, x)
 vin_start = x
 x = row("pmosHV", MIRROR + UNITS, x, tie="VIN")
 vin_end = x
-tap("ntap1", vin_start - 1.0, vin_end, PMOS_ROW + DEPTH)
-rect("NWell", vin_start - 1.2, PMOS_ROW - 1.0, vin_end + 0.24, PMOS_ROW + DEPTH + 1.24)
-pmos_drop(db.DPoint(vin_end - 0.5, PMOS_ROW + DEPTH + 0.5), "VIN")
-rect("ThickGateOx", 1.0, PMOS_ROW - 1.0, vin_end, PMOS_ROW + DEPTH - 1.0)
+vin_well(vin_start, vin_end, 1.0)
 
 # CAPACITORS
 cap_bottom = PMOS_ROW + DEPTH + CAP_GAP
@@ -387,18 +418,7 @@ spine = max(nmos_end, resistor_end, vin_end, feed_right, shaping_right) + 4.0
 plates = [("VSS", "Metal5", cap_bottom + 29, soft_right), ("REFSLOW", "TopMetal1", cap_bottom + 35, soft_right),
           ("mirror", "Metal5", shaping_bottom + 47, shaping_right), ("shape", "TopMetal1", shaping_bottom + 53, shaping_right)]
 for index, (net, metal, height, edge) in enumerate(plates + feed_plates):
-    spine_x = spine + 3.0 * index
-    via(spine_x, track[net], "Metal3", "Metal4")
-    ends[net].append(spine_x)
-    rect("Metal4", spine_x - 1.0, track[net], spine_x + 1.0, height)
-    if metal == "Metal5":
-        stack = {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 3, "vn_rows": 3}
-        rect("Metal5", edge, height - 1.0, spine_x, height + 1.0)
-    else:
-        stack = {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 3, "vn_rows": 3,
-                 "vt1_columns": 2, "vt1_rows": 2}
-        rect("TopMetal1", edge - 1.0, height - 1.0, spine_x, height + 1.0)
-    place("via_stack", stack, db.DCplxTrans(db.DVector(spine_x, height)))
+    riser(net, metal, spine + 3.0 * index, height, edge)
 
 # CURRENT LIMIT BLOCK
 free = [net for net in NETS if net not in LIMIT_SHARED]
@@ -412,21 +432,10 @@ ends.update({net: [] for net in LIMIT_BRIDGED})
 
 # limit NMOS and resistors
 x = row("nmosHV", LIMIT_NMOS, limit_start, tie="VSS")
-tap("ptap1", limit_start - 1.0, x, -DEPTH - 1.0)
-rect("Metal2", limit_start - 0.5 - WIRE / 2, -DEPTH - 0.5, limit_start - 0.5 + WIRE / 2, track["VSS"])
-via(limit_start - 0.5, -DEPTH - 0.5, "Metal1", "Metal2")
-via(limit_start - 0.5, track["VSS"], "Metal2", "Metal3")
-ends["VSS"].append(limit_start - 0.5)
-rect("ThickGateOx", limit_start - 0.5, -DEPTH + 1.0, x, 1.0)
+nmos_ties(limit_start, x)
 x += 2.0
 for name, kind, w, l, b, first, second in LIMIT_RESISTORS:
-    cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": str(b)})
-    box = cell.dbbox()
-    if b % 2:
-        trans = db.DCplxTrans(1, 180, False, db.DVector(x + box.right, -1.0 + box.bottom))
-    else:
-        trans = db.DCplxTrans(1, 0, False, db.DVector(x - box.left, -1.0 - box.top))
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    cell, trans, box = resistor(kind, w, l, b, x)
     for point, net in zip(sorted(pins(cell, trans), key=lambda p: p.x), (first, second)):
         nmos_rise(point, net)
     x += box.width() + 3.0
@@ -435,30 +444,15 @@ for name, kind, w, l, b, first, second in LIMIT_RESISTORS:
 x = row("pmosHV", LIMIT_WELLS, limit_start)
 limit_vin_start = x
 x = row("pmosHV", LIMIT_UNITS, x, tie="VIN")
-tap("ntap1", limit_vin_start - 1.0, x, PMOS_ROW + DEPTH)
-rect("NWell", limit_vin_start - 1.2, PMOS_ROW - 1.0, x + 0.24, PMOS_ROW + DEPTH + 1.24)
-pmos_drop(db.DPoint(x - 0.5, PMOS_ROW + DEPTH + 0.5), "VIN")
-rect("ThickGateOx", limit_start, PMOS_ROW - 1.0, x, PMOS_ROW + DEPTH - 1.0)
+vin_well(limit_vin_start, x, limit_start)
 limit_pmos_end = x
 
 # limit capacitor, top plate on the error node
 place("cmim", {"w": "58u", "l": "58u"}, db.DCplxTrans(db.DVector(limit_start, cap_bottom)))
 edge = limit_start + 58.0
-riser = max(limit_pmos_end, edge) + 4.0
+limit_riser = max(limit_pmos_end, edge) + 4.0
 for index, (net, metal) in enumerate([("VSS", "Metal5"), ("error", "TopMetal1")]):
-    height = cap_bottom + 29 + 6.0 * index
-    spine_x = riser + 3.0 * index
-    via(spine_x, track[net], "Metal3", "Metal4")
-    ends[net].append(spine_x)
-    rect("Metal4", spine_x - 1.0, track[net], spine_x + 1.0, height)
-    if metal == "Metal5":
-        stack = {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 3, "vn_rows": 3}
-        rect("Metal5", edge, height - 1.0, spine_x, height + 1.0)
-    else:
-        stack = {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 3, "vn_rows": 3,
-                 "vt1_columns": 2, "vt1_rows": 2}
-        rect("TopMetal1", edge - 1.0, height - 1.0, spine_x, height + 1.0)
-    place("via_stack", stack, db.DCplxTrans(db.DVector(spine_x, height)))
+    riser(net, metal, limit_riser + 3.0 * index, cap_bottom + 29 + 6.0 * index, edge)
 
 # limit bridges
 # Each bridged net leaves its core track past the last PMOS drop, where the
