@@ -29,10 +29,11 @@ def output(level, *bumps):
     return f"bout vout 0 v = {terms}"
 
 
-def run_deviations(tmp_path, source):
+def run_deck(tmp_path, title, source, timeout=120):
+    """ngspice on the bench's deviation lines over a given output; returns the run."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    deck = f"""Line step deviations on a known output
+    deck = f"""{title}
 {source}
 .control
 set num_threads=1
@@ -42,8 +43,12 @@ tran 1u 6.1m 0 1u
 .end
 """
     (tmp_path / "line.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "line.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
+    return subprocess.run([ngspice, "-b", "line.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=timeout)
+
+
+def run_deviations(tmp_path, source):
+    result = run_deck(tmp_path, "Line step deviations on a known output", source)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {}
     for name in ("line_fall_mv", "line_rise_mv"):
@@ -101,18 +106,7 @@ def test_dead_reference_prints_no_figure(tmp_path):
 
 
 def test_missing_output_fails(tmp_path):
-    ngspice = shutil.which("ngspice")
-    deck = f"""Line step deviations with no output
-{RUNNING}
-.control
-tran 1u 6.1m 0 1u
-{bench_lines("* DEVIATIONS", "* output and input against time")}
-.endc
-.end
-"""
-    (tmp_path / "line.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "line.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=60)
+    result = run_deck(tmp_path, "Line step deviations with no output", RUNNING, timeout=60)
     # ngspice's errors void the run, and no figure carries a number
     assert not re.search(r"^line_(fall|rise)_mv = \S", result.stdout, flags=re.M)
     assert re.search(r"^Error: no such vector as v\(vout\)", result.stdout + result.stderr, flags=re.M)
