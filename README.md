@@ -116,7 +116,7 @@ Both install numpy, scipy, matplotlib, pytest, klayout and psutil from requireme
 | `make review` | the open-loop, buffer and bias benches at the four corners, for the design review |
 | `make layout` | build/layout/core.gds, the drawn core, from layout/core.py |
 | `make rules` | layout/rules.py on the drawn core: the worst LU.b distance and wide-metal spacing, and a failure on a violation |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (ss at 125 C with wcs and bcs passives, ff at -40 C, ff at 125 C with 2.5 V input, ss at -40 C with bcs passives), outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (ss at 125 C with bcs passives, ff at -40 C, ff at 125 C with 2.5 V input, ss at -40 C with bcs passives), outside CI |
 | `make plots` | the datasheet curves in doc/ from the run folders of a finished `signoff run signoff/ldo.toml` (scripts/plot_curves.py, `PLOT_RUN` and `PLOT_LABEL` name the run), and doc/core_layout.png from layout/plot.py |
 | `make test` | the Python tests alone |
 
