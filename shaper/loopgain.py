@@ -67,8 +67,7 @@ def read_run(path):
     frequency = data[:, 0]
     tables.check_frequencies(path, frequency, LoopGainError)
 
-    vectors = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
-               for k, name in enumerate(VECTORS)}
+    vectors = dict(zip(VECTORS, tables.complex_columns(data, len(VECTORS))))
     return frequency, vectors
 
 

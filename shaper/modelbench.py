@@ -418,13 +418,17 @@ meas dc fb_light when v(gate)={num(gate_light)} rise=1
     return float(np.std(offsets, ddof=1)), float(np.std(ratios, ddof=1) / np.mean(ratios))
 
 
+def regulator_deck(sim, name, bench, header):
+    """One of the regulator's own benches, run on the same netlist under the given header."""
+    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    path = sim.folder / f"{name}.sp"
+    path.write_text(f"{title}\n.include {header}\n.include {sim.netlist}\n{body}")
+    return sim.ngspice(name, path)
+
+
 def transistor_load_regulation(sim):
     """The regulator's own load-regulation deck on the same netlist."""
-    text = (ROOT / "benches" / "dc.sp").read_text()
-    title, body = text.split("\n", 1)
-    path = sim.folder / "regulator_dc.sp"
-    path.write_text(f"{title}\n.include {sim.header}\n.include {sim.netlist}\n{body}")
-    result = sim.ngspice("regulator_dc", path)
+    result = regulator_deck(sim, "regulator_dc", "dc.sp", sim.header)
     figures = parse_figures(result.stdout)
     if result.returncode != 0 or "load_reg_mv" not in figures:
         raise BenchError(f"regulator_dc: no load regulation printed (see {sim.folder / 'regulator_dc.log'})")
@@ -469,12 +473,8 @@ def transistor_stability(sim):
     header_path = sim.folder / "header_stability.spice"
     header_path.write_text(stability_header(sim.header.read_text()))
 
-    text = (ROOT / "benches" / "stability.sp").read_text()
-    title, body = text.split("\n", 1)
-    path = sim.folder / "regulator_stability.sp"
-    path.write_text(f"{title}\n.include {header_path}\n.include {sim.netlist}\n{body}")
     log = sim.folder / "regulator_stability.log"
-    result = sim.ngspice("regulator_stability", path)
+    result = regulator_deck(sim, "regulator_stability", "stability.sp", header_path)
     if result.returncode != 0:
         raise BenchError(f"regulator_stability: ngspice exited with {result.returncode}, see {log}")
     try:

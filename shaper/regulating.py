@@ -87,8 +87,7 @@ def require_window(output, run):
 def psrr(folder):
     data = read_table(os.path.join(folder, PSRR_FILE), PSRR_HEADER)
     frequency = data[:, 0]
-    vout, vin, gate, readout = (data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
-                                for k in range(len(PSRR_VECTORS)))
+    vout, vin, gate, readout = tables.complex_columns(data, len(PSRR_VECTORS))
 
     offset = readout - vout
     if np.any(np.abs(offset.imag) > READOUT_TOLERANCE):

@@ -44,3 +44,8 @@ def headed_rows(path, header, error):
 def check_frequencies(path, frequency, error):
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise error(f"{path}: frequencies are not positive and increasing")
+
+
+def complex_columns(data, count):
+    """The count complex vectors of a wrdata AC table, each a real and an imaginary column after the frequency."""
+    return [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
