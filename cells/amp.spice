@@ -1,4 +1,4 @@
-.subckt amp VIN VSS REF FB IBN VA DROPOUT HOLD
+.subckt amp VIN VSS REF FB IBN VA DROPOUT HOLD GATE VOUT
 
 * IBN DIODE
 * 2 uA from the bias; the PMOS mirrors of the core copy this unit at 1 uA,
@@ -143,14 +143,20 @@ xatail1 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
 xatail2 atail nbias VSS VSS sg13_hv_nmos w=3u l=12u
 * moderate size, a few mV of mismatch against the 18 to 31 mV onset on FB
 xaref arefd REFSLOW atail VSS sg13_hv_nmos w=4u l=2u
-xafb VIN FB atail VSS sg13_hv_nmos w=4u l=2u
+xafb fbside FB atail VSS sg13_hv_nmos w=4u l=2u
 * unit PMOS diode and copy of the reference side's current
 xapd arefd arefd VIN VIN sg13_hv_pmos w=4u l=2u
 xapm DROPOUT arefd VIN VIN sg13_hv_pmos w=4u l=2u
+* The FB side's current arms the recovery's pull-down, so the pull-down acts
+* only while the output stands above its target
+xafd fbside fbside VIN VIN sg13_hv_pmos w=4u l=2u
 * 4/3 of a sink unit: conducts once the reference side carries twice the FB
 * side, n Ut ln 2, 18 to 31 mV on FB from -40 to 125 C
 xasink DROPOUT nbias VSS VSS sg13_hv_nmos w=4u l=12u
 * rectifying diode, narrow and long so the buffer's wide copies gain about 200
 xadiode DROPOUT DROPOUT VSS VSS sg13_hv_nmos w=0.5u l=4u
+
+* LARGE-SIGNAL RECOVERY
+xrecovery VIN VSS VA shape mirror GATE VOUT IBN fbside recovery
 
 .ends amp

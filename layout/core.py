@@ -35,7 +35,7 @@ CASCODES = [
     ("xncasc", 0.5, 8, 1, "ncasc", "ncasc", "VSS"),
     ("xadiode", 0.5, 4, 1, "DROPOUT", "DROPOUT", "VSS"),
     ("xaref", 4, 2, 1, "arefd", "REFSLOW", "atail"),
-    ("xafb", 4, 2, 1, "VIN", "FB", "atail"),
+    ("xafb", 4, 2, 1, "fbside", "FB", "atail"),
     ("xssreset", 2, 0.45, 1, "REFSLOW", "HOLD", "VSS"),
 ]
 BUFFER_NMOS = [
@@ -79,6 +79,7 @@ UNITS = [
     ("xpbc", 4, 2, 1, "ncasc", "IBN", "VIN"),
     ("xapd", 4, 2, 1, "arefd", "arefd", "VIN"),
     ("xapm", 4, 2, 1, "DROPOUT", "arefd", "VIN"),
+    ("xafd", 4, 2, 1, "fbside", "fbside", "VIN"),
     ("xpb", 4, 2, 1, "nb", "IBN", "VIN"),
     ("xph", 8, 2, 1, "h", "IBN", "VIN"),
     ("xp3", 4, 8, 1, "p", "IBN", "VIN"),
@@ -89,6 +90,47 @@ UNITS = [
     ("xi1p", 0.45, 1, 1, "HOLD", "h", "VIN"),
     ("xi2p", 0.45, 1, 1, "hl", "HOLD", "VIN"),
     ("xi3p", 0.45, 0.45, 1, "q", "p", "VIN"),
+]
+# LARGE-SIGNAL RECOVERY
+# at the right end of both rows, each matched group side by side
+RECOVERY_NMOS = [
+    ("xsinkdown", 2.5, 2, 1, "down", "reference", "VSS"),
+    ("xreference", 2, 2, 1, "reference", "reference", "VSS"),
+    ("xsinkup", 2.5, 2, 1, "up", "reference", "VSS"),
+    ("xrectifydown", 2, 2, 1, "down", "down", "VSS"),
+    ("xrectifyup", 2, 2, 1, "up", "up", "VSS"),
+    ("xupmirror", 4, 2, 1, "mirror", "up", "VSS"),
+    ("xupcopy", 4, 2, 1, "upsource", "up", "VSS"),
+    ("xdownshape", 2, 2, 1, "shape", "down", "VSS"),
+    ("xdowncopy", 2, 2, 1, "downsource", "down", "VSS"),
+    ("xpullreference", 2, 2, 1, "pullref", "pullref", "VSS"),
+    ("xpullsink", 2.8, 2, 1, "pullexcess", "pullref", "VSS"),
+    ("xpullrectify", 2, 2, 1, "pullexcess", "pullexcess", "VSS"),
+    ("xpullcopy", 8, 2, 1, "pullsource", "pullexcess", "VSS"),
+    ("xpullgatediode", 0.5, 20, 1, "pullgate", "pullgate", "VSS"),
+    ("xpullleak", 0.5, 8, 1, "pullgate", "pullref", "VSS"),
+    ("xpull", 100, 0.5, 20, "VOUT", "pullgate", "VSS"),
+]
+RECOVERY_UNITS = [
+    ("xsenseva", 16, 1, 2, "down", "VA", "tail"),
+    ("xsenseshape", 16, 1, 2, "up", "shape", "tail"),
+    ("xpullsenseva", 8, 1, 1, "VSS", "VA", "pulltail"),
+    ("xpullsenseshape", 8, 1, 1, "pullexcess", "shape", "pulltail"),
+    ("xtaila", 8, 2, 1, "tail", "IBN", "limita"),
+    ("xtailref", 8, 2, 1, "reference", "IBN", "limitref"),
+    ("xtailb", 8, 2, 1, "tail", "IBN", "limitb"),
+    ("xlimita", 40, 0.45, 8, "limita", "GATE", "VIN"),
+    ("xlimitref", 40, 0.45, 8, "limitref", "GATE", "VIN"),
+    ("xlimitb", 40, 0.45, 8, "limitb", "GATE", "VIN"),
+    ("xupdiode", 8, 1, 1, "upsource", "upsource", "VIN"),
+    ("xupshape", 8, 1, 1, "shape", "upsource", "VIN"),
+    ("xdowndiode", 8, 1, 1, "downsource", "downsource", "VIN"),
+    ("xdownmirror", 8, 1, 1, "mirror", "downsource", "VIN"),
+    ("xpulltaila", 4, 8, 1, "pulltail", "fbside", "VIN"),
+    ("xpulltailref", 4, 8, 1, "pullref", "fbside", "VIN"),
+    ("xpulltailb", 4, 8, 1, "pulltail", "fbside", "VIN"),
+    ("xpullsourcediode", 2, 1, 1, "pullsource", "pullsource", "VIN"),
+    ("xpullgatecopy", 8, 1, 1, "pullgate", "pullsource", "VIN"),
 ]
 # name, kind, w, l, b, first pin, second pin, bulk
 RESISTORS = [
@@ -140,17 +182,19 @@ LIMIT_RESISTORS = [
     ("xrth1", "rhigh", 0.5, 96, 18, "VREF", "th1"),
 ]
 # The limit's own nets take the track heights of core nets that end left of the spine.
-LIMIT_SHARED = ["VSS", "VIN", "VREF", "IBN", "VA", "DROPOUT"]
+LIMIT_SHARED = ["VSS", "VIN", "VREF", "IBN", "VA", "DROPOUT", "VOUT"]
 # These reach the block on Metal5 beside the spine, so their tracks do not run
 # along the spine's mirror and shape tracks and risers.
-LIMIT_BRIDGED = ["VREF", "IBN", "VA", "DROPOUT"]
-LIMIT_NETS = ["ISNS", "VOUT", "error", "sense", "follow", "threshold", "th1", "th2", "ctail",
+LIMIT_BRIDGED = ["VREF", "IBN", "VA", "DROPOUT", "VOUT"]
+LIMIT_NETS = ["ISNS", "error", "sense", "follow", "threshold", "th1", "th2", "ctail",
               "sidea", "sideb", "copyb", "fast"]
 
 # CHANNEL TRACKS
 NETS = ["VSS", "VIN", "VREF", "FB", "IBN", "GATE", "REFSLOW", "tail1", "tail2", "fold1", "fold2",
         "nbias", "ncasc", "mirror", "VA", "shape", "atail", "arefd", "DROPOUT", "HOLD",
-        "nb", "x", "s2", "h", "hs", "hl", "p", "q"]
+        "nb", "x", "s2", "h", "hs", "hl", "p", "q",
+        "VOUT", "limita", "limitb", "limitref", "tail", "reference", "down", "up",
+        "upsource", "downsource", "pulltail", "pullref", "pullexcess", "pullsource", "pullgate", "fbside"]
 PORTS = ["VIN", "VSS", "VREF", "FB", "IBN", "GATE", "ISNS", "VOUT"]
 PITCH = 0.8
 WIRE = 0.3
@@ -331,7 +375,7 @@ def resistor(kind, w, l, b, x):
 # NMOS ROW
 x = 2.0
 nmos_start = x
-x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS, x, tie="VSS")
+x = row("nmosHV", SINKS + CASCODES + BUFFER_NMOS + RECOVERY_NMOS, x, tie="VSS")
 nmos_end = x
 nmos_ties(nmos_start, nmos_end)
 
@@ -371,7 +415,7 @@ resistor_end = x
 x = 2.0
 x = row("pmosHV", INPUT_PAIR, x)
 vin_start = x
-x = row("pmosHV", MIRROR + UNITS, x, tie="VIN")
+x = row("pmosHV", MIRROR + UNITS + RECOVERY_UNITS, x, tie="VIN")
 vin_end = x
 vin_well(vin_start, vin_end, 1.0)
 
