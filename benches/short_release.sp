@@ -12,10 +12,11 @@ rref refsource vref 10k
 xldo vin vref vout vout 0 ldo
 
 * OUTPUT NETWORK
-* 1 mA as a resistor, as in the restart bench
+* A conductance that draws iload at 1.8 V, as the restart bench's resistor
+* does. With iload at 0 it is open, and the divider alone drains the output.
 cout vout esrnode 4.7u
 resr esrnode 0 1m
-rload vout 0 1.8k
+bload vout 0 i = v(vout) * {iload} / 1.8
 * 0.1 ohm from 20 us to 1.021 ms, with 1 us edges
 vshort shortctl 0 pwl(0 0 20u 0 21u 1 1.021m 1 1.022m 0)
 bshort vout 0 i = v(vout) * v(shortctl) * 10
@@ -32,9 +33,18 @@ vreplica replicasense replicabottom 0
 .include $ROOT/benches/regulator.inc
 .nodeset v(xldo.xcore.xlimit_error)=0
 
+* SAVED VECTORS
+.save v(vout) v(shortctl) i(vreplica)
+
 .control
 set num_threads=1
-tran 0.1u 4.1m 0 0.2u
+* Steps of 5 us read every figure within 0.1 mV of 0.2 us ones (tt, both
+* loads), and run about 18 times faster.
+tran 0.1u 26.022m 0 5u
+
+* READINGS
+* The peak and the 3 ms reading start at the end of the release edge, and the
+* window runs from 0.5 to 25 ms after it.
 let ishort = v(vout) * v(shortctl) * 10
 let ibias = i(vreplica) * 1e6
 meas tran ibias_ua find ibias at=19u
@@ -42,6 +52,8 @@ meas tran vbefore find v(vout) at=19u
 meas tran iheld find ishort at=1.02m
 meas tran vpeak max v(vout) from=1.022m to=4.022m
 meas tran vread find v(vout) at=4.022m
+meas tran vlow min v(vout) from=1.522m to=26.022m
+meas tran vhigh max v(vout) from=1.522m to=26.022m
 let short_ma = iheld * 1000
 echo "vout_before_v = $&vbefore"
 echo "short_end_ma = $&short_ma"
@@ -54,6 +66,8 @@ else
   else
     echo "peak_v = $&vpeak"
     echo "vout_v = $&vread"
+    echo "vout_min_v = $&vlow"
+    echo "vout_max_v = $&vhigh"
   end
 end
 .endc

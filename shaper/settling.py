@@ -10,6 +10,7 @@ FINAL_FILE = "load_step_dc.txt"
 WAVEFORM_HEADER = ["time", "v(vout)", "iload"]
 FINAL_HEADER = ["i-sweep", "v(vout)"]
 BAND = 2e-3                   # settling window about the final value, V
+RECOVERY = 50e-6              # start of the deviation window after each edge, s
 REGULATING = (1.7, 1.9)       # output window of the load_step deck, V
 
 
@@ -123,6 +124,14 @@ def overshoot(time, vout, start, final):
     return vout[after][peak] - final
 
 
+def deviation(time, vout, start, stop, final):
+    """Largest distance of vout from final between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SettlingError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return np.max(np.abs(vout[inside] - final))
+
+
 def measure(folder):
     time, vout, load = read_waveform(os.path.join(folder, WAVEFORM_FILE))
     finals = read_final(os.path.join(folder, FINAL_FILE))
@@ -134,10 +143,14 @@ def measure(folder):
     if final_at(finals, load[-1]) != light:
         raise SettlingError("load after the release differs from the load before the step")
 
+    before_release = np.interp(release, time, vout)
     return {
         "settling_ms": settling_time(time, vout, step, release, heavy) * 1e3,
         "release_settling_ms": settling_time(time, vout, release, time[-1], light) * 1e3,
         "release_overshoot_mv": overshoot(time, vout, release, light) * 1e3,
+        "step_deviation_mv": deviation(time, vout, step + RECOVERY, release, heavy) * 1e3,
+        "release_deviation_mv": deviation(time, vout, release + RECOVERY, time[-1], light) * 1e3,
+        "release_peak_mv": overshoot(time, vout, release, before_release) * 1e3,
     }
 
 
@@ -162,6 +175,9 @@ def main(argv=None):
     print(f"settling_ms = {figures['settling_ms']:.4f}")
     print(f"release_settling_ms = {figures['release_settling_ms']:.4f}")
     print(f"release_overshoot_mv = {figures['release_overshoot_mv']:.3f}")
+    print(f"step_deviation_mv = {figures['step_deviation_mv']:.3f}")
+    print(f"release_deviation_mv = {figures['release_deviation_mv']:.3f}")
+    print(f"release_peak_mv = {figures['release_peak_mv']:.3f}")
     return 0
 
 

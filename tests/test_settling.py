@@ -18,6 +18,8 @@ SAMPLE = 0.5e-6
 TIME = np.arange(20045) * SAMPLE
 STEP, RELEASE, END, EDGE = TIME[40], TIME[10042], TIME[-1], 2 * SAMPLE
 LIGHT, HEAVY = 1e-3, 50e-3
+LATE = settling.RECOVERY - SAMPLE   # start of each deviation window, from the start of the response
+WINDOW_EDGE = 0.05                  # mV, one sample at the window's start
 VOUT_LIGHT, VOUT_HEAVY = 1.7995, 1.7960
 
 
@@ -66,8 +68,9 @@ def run_cli(*arguments, environment=None):
 
 def figures(stdout):
     pairs = re.findall(r"^(\w+) = (\S+)$", stdout, flags=re.M)
-    assert [name for name, _ in pairs] == ["settling_ms", "release_settling_ms",
-                                           "release_overshoot_mv"], stdout
+    assert [name for name, _ in pairs] == ["settling_ms", "release_settling_ms", "release_overshoot_mv",
+                                           "step_deviation_mv", "release_deviation_mv",
+                                           "release_peak_mv"], stdout
     return {name: float(value) for name, value in pairs}
 
 
@@ -91,6 +94,16 @@ def test_exponential_settling(tmp_path):
     assert measured["release_overshoot_mv"] == pytest.approx(30.0, abs=1e-6)
 
 
+def test_exponential_deviations(tmp_path):
+    settled_case(tmp_path)
+    measured = settling.measure(tmp_path)
+    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), abs=WINDOW_EDGE)
+    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), abs=WINDOW_EDGE)
+    # the peak is taken from the output at the release, not from the light-load value
+    before = VOUT_HEAVY - 40e-3 * np.exp(-(RELEASE - STEP - SAMPLE) / 0.5e-3)
+    assert measured["release_peak_mv"] == pytest.approx((VOUT_LIGHT + 30e-3 - before) * 1e3, rel=1e-6)
+
+
 def test_exponential_settling_through_cli(tmp_path):
     settled_case(tmp_path)
     result = run_cli(environment={"SIGNOFF_DIR": str(tmp_path)})
@@ -99,6 +112,9 @@ def test_exponential_settling_through_cli(tmp_path):
     assert measured["settling_ms"] == pytest.approx(1.4984, abs=2e-4)
     assert measured["release_settling_ms"] == pytest.approx(2.1669, abs=2e-4)
     assert measured["release_overshoot_mv"] == pytest.approx(30.0, abs=0.01)
+    assert measured["step_deviation_mv"] == pytest.approx(36.23, abs=WINDOW_EDGE)
+    assert measured["release_deviation_mv"] == pytest.approx(28.20, abs=WINDOW_EDGE)
+    assert measured["release_peak_mv"] == pytest.approx(33.502, abs=0.002)
 
 
 def test_edges_start_at_the_old_level():
@@ -137,6 +153,31 @@ def test_overshoot_reads_the_larger_peak(tmp_path, first, second):
         5e-4 + 1.7 + 0.05 * np.sqrt(np.log(second / settling.BAND)), rel=1e-4)
 
 
+@pytest.mark.parametrize("first, second", [(-12e-3, 25e-3), (25e-3, -12e-3), (12e-3, -25e-3)])
+def test_deviation_reads_the_larger_excursion(tmp_path, first, second):
+    # the edge itself, 80 mV in the first 10 us, lies before the window
+    hold = total(exponential(-80e-3, 2e-6), bump(first, 1e-3, 0.1e-3), bump(second, 3e-3, 0.1e-3))
+    release = total(exponential(60e-3, 2e-6), bump(second, 1e-3, 0.1e-3), bump(first, 3e-3, 0.1e-3))
+    write_case(tmp_path, response(hold, release))
+    measured = settling.measure(tmp_path)
+    assert measured["step_deviation_mv"] == pytest.approx(25.0, abs=1e-3)
+    assert measured["release_deviation_mv"] == pytest.approx(25.0, abs=1e-3)
+    assert measured["release_peak_mv"] == pytest.approx(60 + 3.5, abs=1e-3)
+
+
+def test_deviation_windows_end_and_start_at_the_release(tmp_path):
+    # a hold that has settled must not read the release, and the release must not read the hold
+    write_case(tmp_path, response(exponential(-1e-3, 2e-6), exponential(30e-3, 0.8e-3)))
+    measured = settling.measure(tmp_path)
+    assert measured["step_deviation_mv"] < 0.01
+    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), abs=WINDOW_EDGE)
+
+    write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), exponential(1e-3, 2e-6)))
+    measured = settling.measure(tmp_path)
+    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), abs=WINDOW_EDGE)
+    assert measured["release_deviation_mv"] < 0.01
+
+
 def test_final_values_are_not_swapped(tmp_path):
     # an output that settles to the light-load value during the hold has not settled
     write_case(tmp_path, response(lambda t: np.full_like(t, VOUT_LIGHT - VOUT_HEAVY),
@@ -170,6 +211,14 @@ def test_output_rising_at_the_end_fails(tmp_path):
 def test_wrong_edges_fail(tmp_path, load):
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), exponential(30e-3, 0.8e-3)), load=load)
     assert_fails(run_cli(tmp_path), "edges")
+
+
+def test_release_too_close_to_the_end_fails(tmp_path):
+    # the run ends 40 us after the release, before its deviation window opens
+    time = TIME[TIME <= RELEASE + 40e-6]
+    vout = response(exponential(-40e-3, 0.5e-3), exponential(30e-3, 2e-6))[:len(time)]
+    write_case(tmp_path, vout, load=step_load(time), time=time)
+    assert_fails(run_cli(tmp_path), "fewer than two samples")
 
 
 def test_release_before_step_fails(tmp_path):
@@ -295,3 +344,8 @@ set num_threads=1
     assert measured["settling_ms"] == pytest.approx(np.log(49 / 2), rel=0.005)
     assert measured["release_settling_ms"] == pytest.approx(np.log(49 / 2), rel=0.005)
     assert measured["release_overshoot_mv"] == pytest.approx(49, rel=0.05)
+    assert measured["step_deviation_mv"] == pytest.approx(49 * np.exp(-0.05), rel=0.02)
+    assert measured["release_deviation_mv"] == pytest.approx(49 * np.exp(-0.05), rel=0.02)
+    # the release starts 4.9 mV plus the hold's last 0.33 mV below the light-load value
+    assert measured["release_peak_mv"] - measured["release_overshoot_mv"] == pytest.approx(
+        4.9 + 49 * np.exp(-5), abs=0.02)
