@@ -43,13 +43,22 @@ set num_threads=1
 tran 1u 25.021m 0 5u
 
 * READINGS
-* The window runs from 0.5 to 25 ms after the end of the edge.
+* The window runs from 0.5 to 25 ms after the end of the edge. Its extremes
+* include the output interpolated at its start, where the output can still be
+* falling steeply, so that the first 5 us step past it cannot read low.
 let ibias = i(vreplica) * 1e6
 meas tran ibias_ua find ibias at=19u
 meas tran vbefore find v(vout) at=19u
 meas tran vpeak max v(vout) from=21u to=25.021m
 meas tran vlow min v(vout) from=0.521m to=25.021m
 meas tran vhigh max v(vout) from=0.521m to=25.021m
+meas tran vstart find v(vout) at=0.521m
+if vstart < vlow
+  let vlow = vstart
+end
+if vstart > vhigh
+  let vhigh = vstart
+end
 echo "vout_before_v = $&vbefore"
 
 if ibias_ua < 0.1

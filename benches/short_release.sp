@@ -38,13 +38,16 @@ vreplica replicasense replicabottom 0
 
 .control
 set num_threads=1
-* Steps of 5 us read every figure within 0.1 mV of 0.2 us ones (tt, both
-* loads), and run about 18 times faster.
+* Steps of 5 us read every figure within 0.1 mV of 0.2 us ones (tt at both
+* loads, ff_hot at 1 mA), and run about 18 times faster.
 tran 0.1u 26.022m 0 5u
 
 * READINGS
 * The peak and the 3 ms reading start at the end of the release edge, and the
-* window runs from 0.5 to 25 ms after it.
+* window runs from 0.5 to 25 ms after it. The window's extremes include the
+* output interpolated at its start, because the output is still falling steeply
+* there. The first 5 us step past it read 0.2 mV low at ff_hot and 1 mA, inside
+* the window where 0.2 us steps were outside it.
 let ishort = v(vout) * v(shortctl) * 10
 let ibias = i(vreplica) * 1e6
 meas tran ibias_ua find ibias at=19u
@@ -54,6 +57,13 @@ meas tran vpeak max v(vout) from=1.022m to=4.022m
 meas tran vread find v(vout) at=4.022m
 meas tran vlow min v(vout) from=1.522m to=26.022m
 meas tran vhigh max v(vout) from=1.522m to=26.022m
+meas tran vstart find v(vout) at=1.522m
+if vstart < vlow
+  let vlow = vstart
+end
+if vstart > vhigh
+  let vhigh = vstart
+end
 let short_ma = iheld * 1000
 echo "vout_before_v = $&vbefore"
 echo "short_end_ma = $&short_ma"

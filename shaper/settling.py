@@ -126,10 +126,15 @@ def overshoot(time, vout, start, final):
 
 def deviation(time, vout, start, stop, final):
     """Largest distance of vout from final between start and stop."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise SettlingError(f"fewer than two samples between {start:g} and {stop:g} s")
-    return np.max(np.abs(vout[inside] - final))
+    if not time[0] <= start < stop <= time[-1]:
+        raise SettlingError(
+            f"the run from {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+
+    # The output is interpolated at both ends, because it can still move fast
+    # at the start, and the first sample past it may lie a whole step later.
+    inside = (time > start) & (time < stop)
+    values = np.concatenate([np.interp([start, stop], time, vout), vout[inside]])
+    return np.max(np.abs(values - final))
 
 
 def measure(folder):

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -111,6 +112,16 @@ def test_short_release_window(tmp_path, dip, rise):
     assert figures["vout_v"] == pytest.approx(1.81, abs=1e-4)
     assert figures["vout_min_v"] == pytest.approx(1.8 + dip[0], abs=1e-4)
     assert figures["vout_max_v"] == pytest.approx(1.8 + rise[0], abs=1e-4)
+
+
+@pytest.mark.parametrize("bench, start", [(NOLOAD, 0.521e-3), (SHORT, 1.522e-3)])
+def test_window_reads_the_output_at_its_start(tmp_path, bench, start):
+    # A peak 0.12 ms before the window falls 0.33 mV per us where the window
+    # opens, so the first 5 us step inside would read up to 1.7 mV low.
+    centre = start - 0.121e-3
+    result, figures = run_readings(tmp_path, bench, RUNNING + "\n" + output(1.8, (60e-3, centre)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["vout_max_v"] == pytest.approx(1.8 + 60e-3 * math.exp(-1.21 ** 2), abs=5e-5)
 
 
 # FIGURES THAT ARE WITHHELD

@@ -19,7 +19,6 @@ TIME = np.arange(20045) * SAMPLE
 STEP, RELEASE, END, EDGE = TIME[40], TIME[10042], TIME[-1], 2 * SAMPLE
 LIGHT, HEAVY = 1e-3, 50e-3
 LATE = settling.RECOVERY - SAMPLE   # start of each deviation window, from the start of the response
-WINDOW_EDGE = 0.05                  # mV, one sample at the window's start
 VOUT_LIGHT, VOUT_HEAVY = 1.7995, 1.7960
 
 
@@ -97,8 +96,8 @@ def test_exponential_settling(tmp_path):
 def test_exponential_deviations(tmp_path):
     settled_case(tmp_path)
     measured = settling.measure(tmp_path)
-    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), abs=WINDOW_EDGE)
-    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), abs=WINDOW_EDGE)
+    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), rel=1e-6)
+    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), rel=1e-6)
     # the peak is taken from the output at the release, not from the light-load value
     before = VOUT_HEAVY - 40e-3 * np.exp(-(RELEASE - STEP - SAMPLE) / 0.5e-3)
     assert measured["release_peak_mv"] == pytest.approx((VOUT_LIGHT + 30e-3 - before) * 1e3, rel=1e-6)
@@ -112,8 +111,8 @@ def test_exponential_settling_through_cli(tmp_path):
     assert measured["settling_ms"] == pytest.approx(1.4984, abs=2e-4)
     assert measured["release_settling_ms"] == pytest.approx(2.1669, abs=2e-4)
     assert measured["release_overshoot_mv"] == pytest.approx(30.0, abs=0.01)
-    assert measured["step_deviation_mv"] == pytest.approx(36.23, abs=WINDOW_EDGE)
-    assert measured["release_deviation_mv"] == pytest.approx(28.20, abs=WINDOW_EDGE)
+    assert measured["step_deviation_mv"] == pytest.approx(36.230, abs=0.002)
+    assert measured["release_deviation_mv"] == pytest.approx(28.199, abs=0.002)
     assert measured["release_peak_mv"] == pytest.approx(33.502, abs=0.002)
 
 
@@ -170,11 +169,11 @@ def test_deviation_windows_end_and_start_at_the_release(tmp_path):
     write_case(tmp_path, response(exponential(-1e-3, 2e-6), exponential(30e-3, 0.8e-3)))
     measured = settling.measure(tmp_path)
     assert measured["step_deviation_mv"] < 0.01
-    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), abs=WINDOW_EDGE)
+    assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), rel=1e-6)
 
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), exponential(1e-3, 2e-6)))
     measured = settling.measure(tmp_path)
-    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), abs=WINDOW_EDGE)
+    assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), rel=1e-6)
     assert measured["release_deviation_mv"] < 0.01
 
 
@@ -218,7 +217,15 @@ def test_release_too_close_to_the_end_fails(tmp_path):
     time = TIME[TIME <= RELEASE + 40e-6]
     vout = response(exponential(-40e-3, 0.5e-3), exponential(30e-3, 2e-6))[:len(time)]
     write_case(tmp_path, vout, load=step_load(time), time=time)
-    assert_fails(run_cli(tmp_path), "fewer than two samples")
+    assert_fails(run_cli(tmp_path), "does not cover")
+
+
+def test_deviation_reads_the_output_at_the_window_start():
+    # a line falling 1 mV per us in 10 us samples: the window opens at 5 us,
+    # where it is 15 mV high, and the first sample inside reads only 10 mV
+    time = np.array([0, 10e-6, 20e-6])
+    vout = 1.8 + np.array([20e-3, 10e-3, 0])
+    assert settling.deviation(time, vout, 5e-6, 20e-6, 1.8) == pytest.approx(15e-3, rel=1e-9)
 
 
 def test_release_before_step_fails(tmp_path):
