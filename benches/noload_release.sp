@@ -34,7 +34,7 @@ vreplica replicasense replicabottom 0
 .nodeset v(xldo.xcore.xlimit_error)=0
 
 * SAVED VECTORS
-.save v(vout) v(loadlevel) i(vreplica)
+.save v(vout) i(vreplica)
 
 .control
 set num_threads=1
