@@ -175,9 +175,11 @@ def plot_load_step(spec, run, out):
         folder = run_at(spec, "load_step", corner, vdd=2.5)
         try:
             time, vout, current = settling.read_waveform(folder / settling.WAVEFORM_FILE)
-            figures = settling.measure(folder)
+            figures, undecided = settling.measure(folder)
         except settling.SettlingError as error:
             raise PlotError(f"{folder}: {error}") from None
+        if undecided:
+            raise PlotError(f"{folder}: " + "; ".join(undecided.values()))
         text = (f"{corner}: within 2 mV {figures['settling_ms']:.2f} ms after the step, "
                 f"{figures['release_overshoot_mv']:.0f} mV over on release")
         output.plot(time * 1e3, vout, label=text)

@@ -18,6 +18,10 @@ class SettlingError(Exception):
     pass
 
 
+class Undecided(SettlingError):
+    """The waveform is read correctly but does not decide this one figure."""
+
+
 # READING
 
 def read_table(path, header):
@@ -101,7 +105,7 @@ def settling_time(time, vout, start, stop, final, band=BAND):
 
     error = vout - final
     if abs(error[-1]) > band:
-        raise SettlingError(
+        raise Undecided(
             f"output is {error[-1] * 1e3:+.2f} mV from its final {final:.5f} V at "
             f"{time[-1] * 1e3:.3f} ms, outside the {band * 1e3:g} mV band, so it has not settled")
     outside = np.nonzero(np.abs(error) > band)[0]
@@ -120,7 +124,7 @@ def overshoot(time, vout, start, final):
         raise SettlingError(f"fewer than two samples after {start:g} s")
     peak = int(np.argmax(vout[after]))
     if peak == np.count_nonzero(after) - 1:
-        raise SettlingError("output is still rising at the end of the run")
+        raise Undecided("output is still rising at the end of the run")
     return vout[after][peak] - final
 
 
@@ -149,14 +153,24 @@ def measure(folder):
         raise SettlingError("load after the release differs from the load before the step")
 
     before_release = np.interp(release, time, vout)
-    return {
-        "settling_ms": settling_time(time, vout, step, release, heavy) * 1e3,
-        "release_settling_ms": settling_time(time, vout, release, time[-1], light) * 1e3,
-        "release_overshoot_mv": overshoot(time, vout, release, light) * 1e3,
-        "step_deviation_mv": deviation(time, vout, step + RECOVERY, release, heavy) * 1e3,
-        "release_deviation_mv": deviation(time, vout, release + RECOVERY, time[-1], light) * 1e3,
-        "release_peak_mv": overshoot(time, vout, release, before_release) * 1e3,
+    readings = {
+        "settling_ms": lambda: settling_time(time, vout, step, release, heavy) * 1e3,
+        "release_settling_ms": lambda: settling_time(time, vout, release, time[-1], light) * 1e3,
+        "release_overshoot_mv": lambda: overshoot(time, vout, release, light) * 1e3,
+        "step_deviation_mv": lambda: deviation(time, vout, step + RECOVERY, release, heavy) * 1e3,
+        "release_deviation_mv": lambda: deviation(time, vout, release + RECOVERY, time[-1], light) * 1e3,
+        "release_peak_mv": lambda: overshoot(time, vout, release, before_release) * 1e3,
     }
+
+    # A figure that this waveform does not decide is withheld alone, so an
+    # output that never settles still gives its deviations.
+    figures, undecided = {}, {}
+    for name, reading in readings.items():
+        try:
+            figures[name] = reading()
+        except Undecided as reason:
+            undecided[name] = str(reason)
+    return figures, undecided
 
 
 # COMMAND LINE
@@ -172,17 +186,16 @@ def main(argv=None):
         return 2
 
     try:
-        figures = measure(folder)
+        figures, undecided = measure(folder)
     except SettlingError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"settling_ms = {figures['settling_ms']:.4f}")
-    print(f"release_settling_ms = {figures['release_settling_ms']:.4f}")
-    print(f"release_overshoot_mv = {figures['release_overshoot_mv']:.3f}")
-    print(f"step_deviation_mv = {figures['step_deviation_mv']:.3f}")
-    print(f"release_deviation_mv = {figures['release_deviation_mv']:.3f}")
-    print(f"release_peak_mv = {figures['release_peak_mv']:.3f}")
+    digits = {"settling_ms": 4, "release_settling_ms": 4}
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits.get(name, 3)}f}")
+    for name, reason in undecided.items():
+        print(f"settling: {name} withheld: {reason}")
     return 0
 
 

@@ -79,6 +79,12 @@ def assert_fails(result, message):
     assert message in result.stderr
 
 
+def decided(folder):
+    measured, undecided = settling.measure(folder)
+    assert undecided == {}
+    return measured
+
+
 def settled_case(folder):
     write_case(folder, response(exponential(-40e-3, 0.5e-3), exponential(30e-3, 0.8e-3)))
 
@@ -87,7 +93,7 @@ def settled_case(folder):
 
 def test_exponential_settling(tmp_path):
     settled_case(tmp_path)
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["settling_ms"] == pytest.approx(0.5 * np.log(40 / 2) + 5e-4, rel=1e-4)
     assert measured["release_settling_ms"] == pytest.approx(0.8 * np.log(30 / 2) + 5e-4, rel=1e-4)
     assert measured["release_overshoot_mv"] == pytest.approx(30.0, abs=1e-6)
@@ -95,7 +101,7 @@ def test_exponential_settling(tmp_path):
 
 def test_exponential_deviations(tmp_path):
     settled_case(tmp_path)
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), rel=1e-6)
     assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), rel=1e-6)
     # the peak is taken from the output at the release, not from the light-load value
@@ -137,7 +143,7 @@ def test_settling_reads_the_last_exit(tmp_path, first, second):
     hold = total(bump(first, 0.5e-3, 0.1e-3), bump(second, 2e-3, 0.1e-3))
     write_case(tmp_path, response(hold, exponential(30e-3, 0.8e-3)))
     expected = SAMPLE + 2e-3 + 0.1e-3 * np.sqrt(np.log(abs(second) / settling.BAND))
-    assert settling.measure(tmp_path)["settling_ms"] == pytest.approx(expected * 1e3, rel=1e-3)
+    assert decided(tmp_path)["settling_ms"] == pytest.approx(expected * 1e3, rel=1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(20e-3, 35e-3), (35e-3, 20e-3)])
@@ -146,7 +152,7 @@ def test_overshoot_reads_the_larger_peak(tmp_path, first, second):
     release = total(bump(first, 0.3e-3, 0.05e-3), bump(-50e-3, 1e-3, 0.05e-3),
                     bump(second, 1.7e-3, 0.05e-3))
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), release))
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["release_overshoot_mv"] == pytest.approx(35.0, abs=0.05)
     assert measured["release_settling_ms"] == pytest.approx(
         5e-4 + 1.7 + 0.05 * np.sqrt(np.log(second / settling.BAND)), rel=1e-4)
@@ -158,7 +164,7 @@ def test_deviation_reads_the_larger_excursion(tmp_path, first, second):
     hold = total(exponential(-80e-3, 2e-6), bump(first, 1e-3, 0.1e-3), bump(second, 3e-3, 0.1e-3))
     release = total(exponential(60e-3, 2e-6), bump(second, 1e-3, 0.1e-3), bump(first, 3e-3, 0.1e-3))
     write_case(tmp_path, response(hold, release))
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["step_deviation_mv"] == pytest.approx(25.0, abs=1e-3)
     assert measured["release_deviation_mv"] == pytest.approx(25.0, abs=1e-3)
     assert measured["release_peak_mv"] == pytest.approx(60 + 3.5, abs=1e-3)
@@ -167,12 +173,12 @@ def test_deviation_reads_the_larger_excursion(tmp_path, first, second):
 def test_deviation_windows_end_and_start_at_the_release(tmp_path):
     # a hold that has settled must not read the release, and the release must not read the hold
     write_case(tmp_path, response(exponential(-1e-3, 2e-6), exponential(30e-3, 0.8e-3)))
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["step_deviation_mv"] < 0.01
     assert measured["release_deviation_mv"] == pytest.approx(30 * np.exp(-LATE / 0.8e-3), rel=1e-6)
 
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), exponential(1e-3, 2e-6)))
-    measured = settling.measure(tmp_path)
+    measured = decided(tmp_path)
     assert measured["step_deviation_mv"] == pytest.approx(40 * np.exp(-LATE / 0.5e-3), rel=1e-6)
     assert measured["release_deviation_mv"] < 0.01
 
@@ -181,25 +187,42 @@ def test_final_values_are_not_swapped(tmp_path):
     # an output that settles to the light-load value during the hold has not settled
     write_case(tmp_path, response(lambda t: np.full_like(t, VOUT_LIGHT - VOUT_HEAVY),
                                   exponential(30e-3, 0.8e-3)))
-    with pytest.raises(settling.SettlingError, match="has not settled"):
-        settling.measure(tmp_path)
+    measured, undecided = settling.measure(tmp_path)
+    assert "settling_ms" not in measured
+    assert "has not settled" in undecided["settling_ms"]
+    assert measured["step_deviation_mv"] == pytest.approx((VOUT_LIGHT - VOUT_HEAVY) * 1e3, rel=1e-6)
 
 
 # FIGURES THAT CANNOT BE MEASURED
 
-def test_hold_too_short_to_settle_fails(tmp_path):
+def withheld(result, reasons):
+    """The run succeeds, prints every other figure and says why each named one is withheld."""
+    assert result.returncode == 0, result.stderr
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
+    for name, reason in reasons.items():
+        assert name not in printed
+        assert re.search(rf"^settling: {name} withheld: .*{reason}", result.stdout, flags=re.M)
+    assert len(printed) == 6 - len(reasons)
+
+
+def test_hold_too_short_to_settle_is_withheld(tmp_path):
     write_case(tmp_path, response(exponential(-40e-3, 2e-3), exponential(30e-3, 0.8e-3)))
-    assert_fails(run_cli(tmp_path), "has not settled")
+    result = run_cli(tmp_path)
+    withheld(result, {"settling_ms": "has not settled"})
+    # 40 mV decaying with 2 ms is 39.0 mV 50 us after the step
+    assert float(re.search(r"^step_deviation_mv = (\S+)$", result.stdout, flags=re.M).group(1)) == \
+        pytest.approx(40 * np.exp(-LATE / 2e-3), rel=1e-4)
 
 
-def test_release_too_short_to_settle_fails(tmp_path):
+def test_release_too_short_to_settle_is_withheld(tmp_path):
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), exponential(30e-3, 3e-3)))
-    assert_fails(run_cli(tmp_path), "has not settled")
+    withheld(run_cli(tmp_path), {"release_settling_ms": "has not settled"})
 
 
-def test_output_rising_at_the_end_fails(tmp_path):
+def test_output_rising_at_the_end_is_withheld(tmp_path):
     write_case(tmp_path, response(exponential(-40e-3, 0.5e-3), lambda t: -1e-3 + 0.2 * t))
-    assert_fails(run_cli(tmp_path), "still rising")
+    withheld(run_cli(tmp_path), {"release_overshoot_mv": "still rising",
+                                 "release_peak_mv": "still rising"})
 
 
 @pytest.mark.parametrize("load", [
