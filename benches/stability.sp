@@ -36,14 +36,23 @@ iprobe 0 sense dc 0 ac 0
 * OPERATING POINT HINTS AND SOLVER OPTIONS
 .include $ROOT/benches/regulator.inc
 
+* SAVED VECTORS
+.save v(vout) v(sense) i(vprobe) i(vreplica)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-op
-let ibias_ua = i(vreplica) * 1e6
-let vout_op = v(vout)
+
+* VOLTAGE RUN AND ITS OPERATING POINT
+* Every ac analysis solves an operating point of its own, so no separate op is
+* run. keepopinfo keeps the voltage run's one as the plot op1, and the
+* regulation check below reads the point that run was linearised at.
+option keepopinfo
+ac dec 20 0.1 1g
+let ibias_ua = op1.i(vreplica) * 1e6
+let vout_op = op1.v(vout)
 echo "vout_op_v = $&vout_op"
 echo "ibias_op_ua = $&ibias_ua"
 set regulating = 0
@@ -51,9 +60,9 @@ if ibias_ua > 0.1 and vout_op > 1.7 and vout_op < 1.9
   set regulating = 1
 end
 
+* CURRENT RUN
 * The loop files are written only while the regulator regulates, so the post step fails otherwise.
 if $regulating = 1
-  ac dec 20 0.1 1g
   wrdata loop_voltage.txt v(vout) v(sense) i(vprobe)
   alter vprobe acmag=0
   alter iprobe acmag=1
