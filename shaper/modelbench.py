@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,11 @@ LIGHT_LOAD = 1e-3
 SAMPLES = 30
 SUPPLY_STEP = 5e-3
 NGSPICE_MINUTES = 10
+
+# The runs of one corner go two at a time, each an ngspice of one thread. A
+# fault run simulates this bench at the four corners at once, which then fills
+# eight cores.
+PROCESSES = 2
 
 # The stability run that the model's loop gain is held to: the point of the
 # loop_gain row, on the stability deck's own frequency grid.
@@ -391,30 +397,37 @@ def device_group(device, pins):
     return core_group(nets)
 
 
-def offset_sigma(sim, vref, gate_light):
-    """Offset at FB and divider ratio over fixed seeds with the kit's mismatch libraries."""
-    header = sim.header.read_text()
-    offsets, ratios = [], []
+def mismatch_sample(sim, seed, gate_light):
+    """Offset at FB and divider ratio of one seed of the kit's mismatch libraries, in a folder of its own."""
+    folder = sim.folder / f"mismatch_{seed}"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(mismatch_header(sim.header.read_text(), seed))
+    sample = Simulator(sim.header, sim.netlist, folder, sim.values)
     circuit = (DECKS / "core.cir").read_text() + (DECKS / "divider.cir").read_text().replace(
         "fb 0 divider", "fbdivider 0 divider")
-    for seed in range(1, SAMPLES + 1):
-        path = sim.folder / f"mismatch_{seed}.spice"
-        path.write_text(mismatch_header(header, seed))
-        # The window stays within 30 mV of the reference (six offset sigmas),
-        # because a sweep that starts deep below it finds the current limit
-        # engaged and falls back to transient operating points, ten seconds each.
-        control = f"""
+    vref = sim.values["vref"]
+
+    # The window stays within 30 mV of the reference (six offset sigmas),
+    # because a sweep that starts deep below it finds the current limit
+    # engaged and falls back to transient operating points, ten seconds each.
+    control = f"""
 op
 let ratio = v(fbdivider) / v(sense)
 echo "ratio = $&ratio"
 dc vfb {num(vref - 0.03)} {num(vref + 0.03)} 0.5m
 meas dc fb_light when v(gate)={num(gate_light)} rise=1
 """
-        figures = sim.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light"),
-                          header=path, options="reltol=1e-4")
-        offsets.append(figures["fb_light"] - vref)
-        ratios.append(figures["ratio"])
-    ratios = np.array(ratios)
+    figures = sample.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light"),
+                         header=header, options="reltol=1e-4")
+    return figures["fb_light"] - vref, figures["ratio"]
+
+
+def mismatch_spread(samples):
+    """Sigma of the offset, and sigma over mean of the divider ratio, from (offset, ratio) pairs."""
+    if len(samples) < 2:
+        raise BenchError(f"{len(samples)} mismatch samples, at least 2 are needed for a sigma")
+    offsets, ratios = np.array(samples, dtype=float).T
     return float(np.std(offsets, ddof=1)), float(np.std(ratios, ddof=1) / np.mean(ratios))
 
 
@@ -436,28 +449,30 @@ def transistor_load_regulation(sim):
 
 
 # FREQUENCY RESPONSE
-def stability_parameters(sim, parameters):
-    """The model at the stability run's input and with its output network.
+def stability_blocks(sim, divider_resistance):
+    """Pass device and core at the stability run's input, as fields of the model's parameters.
 
-    Where the corner's input is another, the pass device and core are run
-    again at that input. Only the loop gain is read from the result.
+    Where the corner's input is that input already, nothing is run again.
     """
     vin = STABILITY_POINT["vdd"]
-    if abs(vin - sim.values["vin"]) > 1e-9:
-        folder = sim.folder / f"vin_{vin:g}"
-        folder.mkdir(exist_ok=True)
-        other = Simulator(sim.header, sim.netlist, folder, dict(sim.values, vin=vin))
-        gates, gm, gds, pass_supply, gate_light = pass_device(other, vin, 1.8 / parameters.divider_resistance)
-        amp_gain, follower_gain, points, _ = core_gains(other, sim.values["vref"], gates, gate_light)
-        response, _, _ = core_response(other, points[-1], gates[-1], core_pins(sim.netlist))
-        parameters = dataclasses.replace(
-            parameters, vin=vin, gate=gates, amp_gain=amp_gain, follower_gain=follower_gain,
-            pass_gm=gm, pass_gds=gds, pass_supply_gain=pass_supply, amp_mid=response["amp_mid"],
-            shaping_zero_hz=response["shaping_zero_hz"], va_pole_hz=response["va_pole_hz"],
-            gate_pole_hz=response["gate_pole_hz"])
+    if abs(vin - sim.values["vin"]) <= 1e-9:
+        return {}
+    folder = sim.folder / f"vin_{vin:g}"
+    folder.mkdir(exist_ok=True)
+    other = Simulator(sim.header, sim.netlist, folder, dict(sim.values, vin=vin))
+    gates, gm, gds, pass_supply, gate_light = pass_device(other, vin, 1.8 / divider_resistance)
+    amp_gain, follower_gain, points, _ = core_gains(other, sim.values["vref"], gates, gate_light)
+    response, _, _ = core_response(other, points[-1], gates[-1], core_pins(sim.netlist))
+    return dict(vin=vin, gate=gates, amp_gain=amp_gain, follower_gain=follower_gain, pass_gm=gm, pass_gds=gds,
+                pass_supply_gain=pass_supply, amp_mid=response["amp_mid"],
+                shaping_zero_hz=response["shaping_zero_hz"], va_pole_hz=response["va_pole_hz"],
+                gate_pole_hz=response["gate_pole_hz"])
 
+
+def stability_parameters(parameters, blocks):
+    """The model at the stability run's input and with its output network. Only its loop gain is read."""
     # The deck's ESR and bypass floors, since it cannot hold a zero resistor or capacitor
-    return dataclasses.replace(parameters, esr=max(STABILITY_POINT["esr"], 1e-6),
+    return dataclasses.replace(parameters, **blocks, esr=max(STABILITY_POINT["esr"], 1e-6),
                                cbyp=max(STABILITY_POINT["cbyp"], 1e-18), bypass_esr=5e-3)
 
 
@@ -517,28 +532,64 @@ def simulator(environment):
     return Simulator(header, netlist, folder, {"vin": vin, "vref": vref, "vout": 1.8, "fb": vref}), corner
 
 
-def build(sim, corner):
-    vin, vref, netlist = sim.values["vin"], sim.values["vref"], sim.netlist
+# PARALLEL RUNS
+def guarded(function, *args):
+    """Runs one step with the bench's floating-point traps, which a new thread does not inherit."""
+    with np.errstate(divide="raise", invalid="raise", over="raise"):
+        return function(*args)
+
+
+def collect(pending):
+    """The results of submitted steps, in order. The first failure cancels the steps not yet started."""
+    futures.wait(pending, return_when=futures.FIRST_EXCEPTION)
+    failed = [future for future in pending
+              if future.done() and not future.cancelled() and future.exception() is not None]
+    if failed:
+        for future in pending:
+            future.cancel()
+        raise failed[0].exception()
+    return [future.result() for future in pending]
+
+
+def core_steps(sim, gates, gate_light):
+    """The core's runs, each placed by the one before it."""
+    amp_gain, follower_gain, points, fb_light = core_gains(sim, sim.values["vref"], gates, gate_light)
+    supply_gain = core_supply_gain(sim, sim.values["vin"], fb_light)
+    response, noise_frequency, groups = core_response(sim, points[-1], gates[-1], core_pins(sim.netlist))
+    return dict(amp_gain=amp_gain, follower_gain=follower_gain, points=points, fb_light=fb_light,
+                supply_gain=supply_gain, response=response, noise_frequency=noise_frequency, groups=groups)
+
+
+def build(sim, corner, pool):
+    """The model's parameters at one corner and at the stability input, and the transistors' own figures."""
+    vin, vref = sim.values["vin"], sim.values["vref"]
     beta, resistance, divider_frequency, divider_density = divider(sim)
     gates, gm, gds, pass_supply, gate_light = pass_device(sim, vin, 1.8 / resistance)
-    amp_gain, follower_gain, points, fb_light = core_gains(sim, vref, gates, gate_light)
-    supply_gain = core_supply_gain(sim, vin, fb_light)
-    response, noise_frequency, groups = core_response(sim, points[-1], gates[-1], core_pins(netlist))
-    if not np.allclose(noise_frequency, divider_frequency, rtol=1e-6):
+
+    # The pool starts steps in the order given, so the two long chains go first.
+    steps = [pool.submit(guarded, core_steps, sim, gates, gate_light),
+             pool.submit(guarded, stability_blocks, sim, resistance),
+             pool.submit(guarded, transistor_load_regulation, sim),
+             pool.submit(guarded, transistor_stability, sim)]
+    steps += [pool.submit(guarded, mismatch_sample, sim, seed, gate_light) for seed in range(1, SAMPLES + 1)]
+    core, blocks, transistor, stability, *samples = collect(steps)
+
+    if not np.allclose(core["noise_frequency"], divider_frequency, rtol=1e-6):
         raise BenchError("core and divider noise runs have different frequencies")
-    groups["divider"] = divider_density
-    sigma, divider_sigma = offset_sigma(sim, vref, gate_light)
+    groups = dict(core["groups"], divider=divider_density)
+    sigma, divider_sigma = mismatch_spread(samples)
+    response = core["response"]
 
     parameters = model.Parameters(
         corner=corner, vin=vin, beta=beta, divider_resistance=resistance, divider_sigma=divider_sigma,
-        load=LOADS, gate=gates, amp_gain=amp_gain, follower_gain=follower_gain, pass_gm=gm, pass_gds=gds,
-        amp_mid=response["amp_mid"], shaping_zero_hz=response["shaping_zero_hz"],
+        load=LOADS, gate=gates, amp_gain=core["amp_gain"], follower_gain=core["follower_gain"],
+        pass_gm=gm, pass_gds=gds, amp_mid=response["amp_mid"], shaping_zero_hz=response["shaping_zero_hz"],
         va_pole_hz=response["va_pole_hz"], gate_pole_hz=response["gate_pole_hz"],
-        offset_systematic=fb_light - vref, offset_sigma=sigma,
-        core_supply_gain=supply_gain, pass_supply_gain=pass_supply,
-        noise_frequency=noise_frequency, noise_groups=groups)
+        offset_systematic=core["fb_light"] - vref, offset_sigma=sigma,
+        core_supply_gain=core["supply_gain"], pass_supply_gain=pass_supply,
+        noise_frequency=core["noise_frequency"], noise_groups=groups)
     (sim.folder / "parameters.json").write_text(parameters.to_json())
-    return parameters, response
+    return parameters, response, transistor, stability_parameters(parameters, blocks), stability
 
 
 def report(parameters, response, transistor):
@@ -585,10 +636,10 @@ def main():
     np.seterr(divide="raise", invalid="raise", over="raise")
     try:
         sim, corner = simulator(os.environ)
-        parameters, response = build(sim, corner)
-        transistor = transistor_load_regulation(sim)
+        with futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            parameters, response, transistor, at_stability, stability = build(sim, corner, pool)
         figures = report(parameters, response, transistor)
-        figures.update(response_report(stability_parameters(sim, parameters), transistor_stability(sim)))
+        figures.update(response_report(at_stability, stability))
         write_noise(parameters, sim.folder / "model_noise.txt")
     except (BenchError, ValueError, FloatingPointError) as error:
         sys.exit(f"model bench: {error}")

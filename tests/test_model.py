@@ -2,6 +2,8 @@ import json
 import math
 import shutil
 import subprocess
+import time
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -311,3 +313,43 @@ def test_load_regulation_share_of_a_blank_transistor_figure_fails():
     p = stage()
     with pytest.raises(modelbench.BenchError):
         modelbench.report(p, {"amp_dc": 3000.0}, 0.0)
+
+
+# MISMATCH SPREAD AND PARALLEL RUNS
+def test_mismatch_spread_by_hand():
+    offset_sigma, ratio_sigma = modelbench.mismatch_spread([(1e-3, 0.6), (3e-3, 0.7)])
+    assert offset_sigma == pytest.approx(math.sqrt(2) * 1e-3, rel=1e-12)
+    assert ratio_sigma == pytest.approx(math.sqrt(0.005) / 0.65, rel=1e-12)
+
+
+def test_mismatch_spread_of_one_sample_fails():
+    with pytest.raises(modelbench.BenchError):
+        modelbench.mismatch_spread([(1e-3, 0.6)])
+
+
+@pytest.mark.parametrize("delays", [(0.2, 0.0, 0.1), (0.0, 0.1, 0.2)])
+def test_steps_come_back_in_their_order(delays):
+    with futures.ThreadPoolExecutor(max_workers=2) as pool:
+        steps = [pool.submit(modelbench.guarded, lambda delay=delay: time.sleep(delay) or delay) for delay in delays]
+        assert modelbench.collect(steps) == list(delays)
+
+
+def test_failed_step_fails_and_cancels_the_rest():
+    started = []
+
+    def fail():
+        raise modelbench.BenchError("mismatch_3: ngspice exited with 1")
+
+    with futures.ThreadPoolExecutor(max_workers=1) as pool:
+        steps = [pool.submit(fail)] + [pool.submit(started.append, k) for k in range(5)]
+        with pytest.raises(modelbench.BenchError, match="mismatch_3"):
+            modelbench.collect(steps)
+    assert len(started) < 5
+    assert all(step.cancelled() for step in steps[1 + len(started):])
+
+
+def test_step_in_a_thread_keeps_the_floating_point_traps():
+    with futures.ThreadPoolExecutor(max_workers=1) as pool:
+        step = pool.submit(modelbench.guarded, np.divide, np.float64(1.0), 0.0)
+        with pytest.raises(FloatingPointError):
+            step.result()
