@@ -42,6 +42,10 @@ class Parameters:
     core_supply_gain: float          # dGATE / dVIN at fixed FB, 1 mA
     pass_supply_gain: float          # dVgate / dVIN at fixed current, 1 mA
 
+    # reference pin
+    reference_current: float         # A, drawn by the core from VREF at 1 mA
+    reference_resistance: float      # ohm, source resistance of VREF
+
     # output network, by default that of the noise testbench
     cout: float = 4.7e-6
     esr: float = 1e-3
@@ -85,6 +89,8 @@ class Parameters:
             raise ValueError(f"model: divider ratio {self.beta} outside 0 to 1")
         if self.divider_resistance <= 0 or self.cout <= 0:
             raise ValueError("model: divider resistance and output capacitor must be positive")
+        if self.reference_current < 0 or self.reference_resistance <= 0:
+            raise ValueError("model: the core must draw current from VREF, through a positive source resistance")
         if self.esr < 0 or self.cbyp < 0 or self.bypass_esr < 0:
             raise ValueError("model: ESR and bypass values must not be negative")
 
@@ -239,10 +245,13 @@ def total_noise(p):
 def error_budget(p):
     """Output error terms in V, and their worst-case and root-sum-square totals.
 
-    Offset and divider terms are taken at three sigma. The reference is outside the budget.
+    Offset and divider terms are taken at three sigma. The reference voltage
+    itself is outside the budget, but the drop that the core's current makes
+    across the reference's source resistance is inside it.
     """
     terms = {
         "systematic_offset": abs(p.offset_systematic) / p.beta,
+        "reference_load": p.reference_current * p.reference_resistance / p.beta,
         "offset_mismatch": SIGMAS * p.offset_sigma / p.beta,
         "divider_mismatch": SIGMAS * p.divider_sigma * VOUT,
         "load_regulation": abs(load_regulation(p)),

@@ -29,6 +29,15 @@ PROCESSES = 2
 STABILITY_POINT = {"vdd": 2.5, "iload": 50e-3, "esr": 0.0, "cbyp": 0.0}
 STABILITY_FREQUENCY = np.logspace(-1, 9, 201)
 
+# The reference reaches the core's VREF pin through rref, as it will on the
+# chip. The current is read at the source, so that it is the core's alone.
+REFERENCE_READOUT = """
+let reference_current = -i(vrefsource)
+let reference_resistance = @rref[resistance]
+echo "reference_current = $&reference_current"
+echo "reference_resistance = $&reference_resistance"
+"""
+
 # NOISE GROUPS
 # Devices of the extracted core are grouped by the nets on their pins. The
 # extraction may swap drain and source, so both are tested as a set.
@@ -275,17 +284,29 @@ wrdata core_dc.txt v(xcore.va) v(gate)
     return np.array(amp_gain), np.array(follower_gain), points, fb_light
 
 
-def core_supply_gain(sim, vin, fb_light):
+def core_supply(sim, vin, fb_light):
+    """GATE's supply gain at fixed FB, and the current that the core draws from VREF, at the 1 mA point."""
     control = f"""
 alter vfb dc = {num(fb_light)}
 op
 echo "gate_low = $&v(gate)"
+{REFERENCE_READOUT.strip()}
 alter vsupply dc = {num(vin + SUPPLY_STEP)}
 op
 echo "gate_high = $&v(gate)"
 """
-    figures = sim.run("core_supply", "core.cir", control, expect=("gate_low", "gate_high"))
-    return (figures["gate_high"] - figures["gate_low"]) / SUPPLY_STEP
+    figures = sim.run("core_supply", "core.cir", control,
+                      expect=("gate_low", "gate_high", "reference_current", "reference_resistance"))
+    gain = (figures["gate_high"] - figures["gate_low"]) / SUPPLY_STEP
+    return gain, figures["reference_current"], figures["reference_resistance"]
+
+
+def pin_offset(fb, vref, reference_current, reference_resistance):
+    """FB less the voltage at the VREF pin, which sits I R below the reference source.
+
+    The offset is then the amplifier's own, and the drop is a budget term of its own.
+    """
+    return fb - (vref - reference_current * reference_resistance)
 
 
 def core_response(sim, fb_heavy, gate_heavy, netlist):
@@ -554,10 +575,12 @@ def collect(pending):
 def core_steps(sim, gates, gate_light):
     """The core's runs, each placed by the one before it."""
     amp_gain, follower_gain, points, fb_light = core_gains(sim, sim.values["vref"], gates, gate_light)
-    supply_gain = core_supply_gain(sim, sim.values["vin"], fb_light)
+    supply_gain, reference_current, reference_resistance = core_supply(sim, sim.values["vin"], fb_light)
     response, noise_frequency, groups = core_response(sim, points[-1], gates[-1], core_pins(sim.netlist))
     return dict(amp_gain=amp_gain, follower_gain=follower_gain, points=points, fb_light=fb_light,
-                supply_gain=supply_gain, response=response, noise_frequency=noise_frequency, groups=groups)
+                supply_gain=supply_gain, reference_current=reference_current,
+                reference_resistance=reference_resistance, response=response, noise_frequency=noise_frequency,
+                groups=groups)
 
 
 def build(sim, corner, pool):
@@ -585,8 +608,11 @@ def build(sim, corner, pool):
         load=LOADS, gate=gates, amp_gain=core["amp_gain"], follower_gain=core["follower_gain"],
         pass_gm=gm, pass_gds=gds, amp_mid=response["amp_mid"], shaping_zero_hz=response["shaping_zero_hz"],
         va_pole_hz=response["va_pole_hz"], gate_pole_hz=response["gate_pole_hz"],
-        offset_systematic=core["fb_light"] - vref, offset_sigma=sigma,
+        offset_systematic=pin_offset(core["fb_light"], vref, core["reference_current"],
+                                     core["reference_resistance"]),
+        offset_sigma=sigma,
         core_supply_gain=core["supply_gain"], pass_supply_gain=pass_supply,
+        reference_current=core["reference_current"], reference_resistance=core["reference_resistance"],
         noise_frequency=core["noise_frequency"], noise_groups=groups)
     (sim.folder / "parameters.json").write_text(parameters.to_json())
     return parameters, response, transistor, stability_parameters(parameters, blocks), stability
@@ -612,6 +638,7 @@ def report(parameters, response, transistor):
     figures["offset_systematic_mv"] = parameters.offset_systematic * 1e3
     figures["offset_sigma_mv"] = parameters.offset_sigma * 1e3
     figures["divider_sigma_pct"] = parameters.divider_sigma * 100
+    figures["reference_current_na"] = parameters.reference_current * 1e9
     terms, worst, rss = model.error_budget(parameters)
     for name, value in terms.items():
         figures[f"budget_{name}_mv"] = value * 1e3

@@ -25,6 +25,7 @@ def stage(**changes):
         follower_gain=np.full(40, 1.0), pass_gm=(load + 40e-6) / 0.035, pass_gds=np.full(40, 1e-12),
         amp_mid=10.0, shaping_zero_hz=200.0, va_pole_hz=200e3, gate_pole_hz=20e6,
         offset_systematic=-0.3e-3, offset_sigma=4e-3, core_supply_gain=1.2, pass_supply_gain=1.0,
+        reference_current=60e-9, reference_resistance=10e3,
         noise_frequency=np.geomspace(10, 100e3, 81), noise_groups={})
     values.update(changes)
     return model.Parameters(**values)
@@ -86,6 +87,7 @@ def test_error_budget_by_hand():
     p = stage()
     terms, worst, rss = model.error_budget(p)
     assert terms["systematic_offset"] == pytest.approx(0.3e-3 * 1.5)
+    assert terms["reference_load"] == pytest.approx(60e-9 * 10e3 * 1.5)
     assert terms["offset_mismatch"] == pytest.approx(3 * 4e-3 * 1.5)
     assert terms["divider_mismatch"] == pytest.approx(3 * 1e-3 * 1.8)
     assert terms["line_regulation"] == pytest.approx(0.2 / 2000 * 1.1)
@@ -97,9 +99,10 @@ def test_error_budget_by_hand():
 def test_case_of_a_corner_run():
     # parameters written by the model bench at ff_hot, with its printed figures
     p = model.read_parameters(CASES / "parameters_ff_hot.json")
-    assert model.load_regulation(p) * 1e3 == pytest.approx(0.52348, rel=1e-4)
-    assert model.total_noise(p) * 1e6 == pytest.approx(129.29, rel=1e-4)
-    assert model.error_budget(p)[2] * 1e3 == pytest.approx(23.117, rel=1e-4)
+    assert model.load_regulation(p) * 1e3 == pytest.approx(0.683558, rel=1e-5)
+    assert model.total_noise(p) * 1e6 == pytest.approx(109.507, rel=1e-5)
+    assert model.error_budget(p)[0]["reference_load"] * 1e3 == pytest.approx(1.27131, rel=1e-5)
+    assert model.error_budget(p)[2] * 1e3 == pytest.approx(17.1206, rel=1e-5)
 
 
 # LARGEST CONTRIBUTORS, BOTH ORDERS
@@ -127,7 +130,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change", [{"beta": None}, {"amp_gain": [1.0, 2.0]}, {"offset_sigma": float("nan")},
-                                    {"shaping": 1.0}, {"beta": 1.5}])
+                                    {"shaping": 1.0}, {"beta": 1.5}, {"reference_current": None},
+                                    {"reference_current": -50e-9}, {"reference_resistance": 0.0}])
 def test_bad_parameter_fails(tmp_path, change):
     data = json.loads((CASES / "parameters_ff_hot.json").read_text())
     for key, value in change.items():
@@ -169,6 +173,34 @@ def test_figures_missing_from_ngspice_output_fail():
     modelbench.require(figures, ("ratio",), "divider")
     with pytest.raises(modelbench.BenchError):
         modelbench.require(figures, ("ratio", "gate_op"), "divider")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for the readout")
+@pytest.mark.parametrize("load", [20e6, 10e6])
+def test_reference_readout_through_ngspice(tmp_path, load):
+    # 1.2 V through 10 kOhm into the load: the current into the load, and the source resistance
+    circuit = (CASES / "reference_load.cir").read_text().replace("{rload}", f"{load:g}")
+    deck = tmp_path / "reference_load.cir"
+    deck.write_text(circuit + ".control\nop\n" + modelbench.REFERENCE_READOUT + ".endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, text=True)
+    figures = modelbench.parse_figures(result.stdout)
+    assert figures["reference_current"] == pytest.approx(1.2 / (10e3 + load), rel=1e-3)
+    assert figures["reference_resistance"] == pytest.approx(10e3, rel=1e-9)
+
+
+def test_offset_against_the_reference_pin():
+    # 50 nA through 10 kOhm puts the pin 0.5 mV below the 1.2 V source
+    assert modelbench.pin_offset(1.2003, 1.2, 50e-9, 10e3) == pytest.approx(0.8e-3, rel=1e-9)
+    assert modelbench.pin_offset(1.1997, 1.2, 50e-9, 10e3) == pytest.approx(0.2e-3, rel=1e-9)
+    assert modelbench.pin_offset(1.2003, 1.2, 0.0, 10e3) == pytest.approx(0.3e-3, rel=1e-9)
+
+
+def test_reference_load_in_the_budget():
+    # twice the current or twice the source resistance doubles the term, and a larger beta shrinks it
+    base = model.error_budget(stage())[0]["reference_load"]
+    assert model.error_budget(stage(reference_current=120e-9))[0]["reference_load"] == pytest.approx(2 * base)
+    assert model.error_budget(stage(reference_resistance=20e3))[0]["reference_load"] == pytest.approx(2 * base)
+    assert model.error_budget(stage(beta=0.8))[0]["reference_load"] == pytest.approx(60e-9 * 10e3 / 0.8)
 
 
 def test_garbled_raw_file_fails(tmp_path):
