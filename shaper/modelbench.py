@@ -19,9 +19,8 @@ SAMPLES = 30
 SUPPLY_STEP = 5e-3
 NGSPICE_MINUTES = 10
 
-# The runs of one corner go two at a time, each an ngspice of one thread. A
-# fault run simulates this bench at the four corners at once, which then fills
-# eight cores.
+# The runs of one corner go two at a time, each an ngspice of one thread, so
+# the bench's four corners together stay within eight cores.
 PROCESSES = 2
 
 # The stability run that the model's loop gain is held to: the point of the
