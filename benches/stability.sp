@@ -38,6 +38,7 @@ iprobe 0 sense dc 0 ac 0
 
 * SAVED VECTORS
 .save v(vout) v(sense) i(vprobe) i(vreplica)
+.save v(xldo.xcore.xamp_xrecovery_up) v(xldo.xcore.xamp_xrecovery_down) v(xldo.xcore.xamp_xrecovery_pullexcess)
 
 .control
 set num_threads=1
@@ -68,6 +69,19 @@ if $regulating = 1
   alter iprobe acmag=1
   ac dec 20 0.1 1g
   wrdata loop_current.txt v(vout) v(sense) i(vprobe)
+
+  * RECOVERY AT BOTH OPERATING POINTS
+  * The values go through a variable because setplot hides the ac plot's vectors.
+  let up1 = op1.v(xldo.xcore.xamp_xrecovery_up)
+  let down1 = op1.v(xldo.xcore.xamp_xrecovery_down)
+  let pull1 = op1.v(xldo.xcore.xamp_xrecovery_pullexcess)
+  let up2 = op2.v(xldo.xcore.xamp_xrecovery_up)
+  let down2 = op2.v(xldo.xcore.xamp_xrecovery_down)
+  let pull2 = op2.v(xldo.xcore.xamp_xrecovery_pullexcess)
+  set rectifiers = ( $&up1 $&down1 $&pull1 $&up2 $&down2 $&pull2 )
+  setplot new
+  compose rectifier values $rectifiers
+  wrdata recovery_op.txt rectifier
 else
   echo "not regulating: reference current $&ibias_ua uA, output $&vout_op V"
 end

@@ -205,17 +205,22 @@ def main(argv=None):
         return 2
 
     try:
-        pm, dc_gain, ugf, floor, floor_frequency = measure(folder)
+        figures = measure(folder)
     except LoopGainError as error:
         print(f"loopgain: error: {error}", file=sys.stderr)
         return 1
 
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    pm, dc_gain, ugf, floor, floor_frequency = figures
     print(f"pm_deg = {pm:.3f}")
     print(f"loop_gain_db = {dc_gain:.3f}")
     print(f"ugf_hz = {ugf:.6g}")
     print(f"phase_floor_deg = {floor:.3f}")
     print(f"phase_floor_hz = {floor_frequency:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from shaper import loopgain, model, rawfile, tables
+from shaper import loopgain, model, rawfile, stability, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -46,9 +46,11 @@ def core_group(pins):
     channel = {pins[0], pins[2]} if len(pins) == 4 else nets
     if any(net.startswith("xlimit_") for net in nets):
         return "current limit"
+    if any(net.startswith("xamp_xrecovery_") for net in nets):
+        return "recovery"
     if gate in ("FB", "xamp_refslow") and any(net.startswith("xamp_fold") for net in channel):
         return "input pair"
-    if nets & {"xamp_atail", "xamp_arefd", "dropout"}:
+    if nets & {"xamp_atail", "xamp_arefd", "xamp_fbside", "dropout"}:
         return "detector"
     if "xamp_refslow" in nets:
         return "soft start"
@@ -513,7 +515,7 @@ def transistor_stability(sim):
     if result.returncode != 0:
         raise BenchError(f"regulator_stability: ngspice exited with {result.returncode}, see {log}")
     try:
-        pm, dc_gain, ugf, _, _ = loopgain.measure(sim.folder)
+        (pm, dc_gain, ugf, _, _), _ = stability.measure(sim.folder)
     except loopgain.LoopGainError as error:
         raise BenchError(f"regulator_stability: {error} (see {log})") from None
     return {"pm_deg": pm, "loop_gain_db": dc_gain, "ugf_hz": ugf}

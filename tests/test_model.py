@@ -248,6 +248,11 @@ def test_resistor_noise_from_a_raw_file(tmp_path):
     (["dropout", "xlimit_error", "VSS", "VSS"], "current limit"),
     (["VIN", "xlimit_error", "va", "VSS"], "current limit"),
     (["xlimit_ctail", "IBN", "VIN", "VIN"], "current limit"),
+    (["xamp_shape", "xamp_xrecovery_down", "VSS", "VSS"], "recovery"),
+    (["xamp_xrecovery_down", "va", "xamp_xrecovery_tail", "VIN"], "recovery"),
+    (["xamp_mirror", "xamp_xrecovery_downsource", "VIN", "VIN"], "recovery"),
+    (["xamp_fbside", "FB", "xamp_atail", "VSS"], "detector"),
+    (["xamp_fbside", "xamp_fbside", "VIN", "VIN"], "detector"),
 ])
 def test_core_groups(pins, group):
     assert modelbench.core_group(pins) == group
