@@ -142,6 +142,8 @@ MODEL_FIGURES = [
     ("loop_gain_model_db", "DC loop gain at 50 mA, ideal current load (dB)"),
     ("offset_systematic_mv", "Systematic offset at FB, 1 mA (mV)"),
     ("offset_sigma_mv", "Offset sigma at FB, 30 seeds (mV)"),
+    ("reference_current_na", "Current drawn from VREF by the core, 1 mA (nA)"),
+    ("budget_reference_load_mv", "Output error from that current in the reference's 10 kOhm (mV)"),
     ("divider_sigma_pct", "Divider ratio sigma, 30 seeds (%)"),
     ("load_reg_model_mv", "Load regulation 0.1 to 50 mA, model (mV)"),
     ("load_reg_transistor_mv", "Load regulation 0.1 to 50 mA, transistors (mV)"),
