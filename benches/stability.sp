@@ -38,7 +38,7 @@ iprobe 0 sense dc 0 ac 0
 
 * SAVED VECTORS
 .save v(vout) v(sense) i(vprobe) i(vreplica)
-.save v(xldo.xcore.xamp_xrecovery_up) v(xldo.xcore.xamp_xrecovery_down) v(xldo.xcore.xamp_xrecovery_pullexcess)
+.save v(xldo.gate) v(xldo.xcore.xamp_xrecovery_up) v(xldo.xcore.xamp_xrecovery_down) v(xldo.xcore.xamp_xrecovery_pullexcess)
 
 .control
 set num_threads=1
@@ -70,18 +70,43 @@ if $regulating = 1
   ac dec 20 0.1 1g
   wrdata loop_current.txt v(vout) v(sense) i(vprobe)
 
-  * RECOVERY AT BOTH OPERATING POINTS
-  * The values go through a variable because setplot hides the ac plot's vectors.
-  let up1 = op1.v(xldo.xcore.xamp_xrecovery_up)
-  let down1 = op1.v(xldo.xcore.xamp_xrecovery_down)
-  let pull1 = op1.v(xldo.xcore.xamp_xrecovery_pullexcess)
-  let up2 = op2.v(xldo.xcore.xamp_xrecovery_up)
-  let down2 = op2.v(xldo.xcore.xamp_xrecovery_down)
-  let pull2 = op2.v(xldo.xcore.xamp_xrecovery_pullexcess)
-  set rectifiers = ( $&up1 $&down1 $&pull1 $&up2 $&down2 $&pull2 )
+  * REPEATED VOLTAGE RUN
+  * The voltage run's point is the deck's first and the only one with the hints.
+  * Where its source stepping fails, ngspice falls back to a transient start-up
+  * that can settle short of the point that the current run then solves, as at
+  * tt, 2.5 V and no load, 7 mV apart at GATE. The voltage run is then repeated
+  * on a point solved like the current run's.
+  set voltage_op = op1
+  let apart = abs(op1.v(xldo.gate) - op2.v(xldo.gate))
+  if apart > 0.5m
+    echo "voltage run repeated: its first point lay $&apart V from the current run's at GATE"
+    alter iprobe acmag=0
+    alter vprobe acmag=1
+    ac dec 20 0.1 1g
+    wrdata loop_voltage.txt v(vout) v(sense) i(vprobe)
+    set voltage_op = op3
+  end
+
+  * BOTH OPERATING POINTS
+  * The output, GATE and the recovery's three rectifiers of the voltage run and
+  * of the current run (op2). The values go through a variable, because setplot
+  * hides the ac plot's vectors.
+  set points = ( )
+  foreach run $voltage_op op2
+    let point = {$run}.v(vout)
+    set points = ( $points $&point )
+    let point = {$run}.v(xldo.gate)
+    set points = ( $points $&point )
+    let point = {$run}.v(xldo.xcore.xamp_xrecovery_up)
+    set points = ( $points $&point )
+    let point = {$run}.v(xldo.xcore.xamp_xrecovery_down)
+    set points = ( $points $&point )
+    let point = {$run}.v(xldo.xcore.xamp_xrecovery_pullexcess)
+    set points = ( $points $&point )
+  end
   setplot new
-  compose rectifier values $rectifiers
-  wrdata recovery_op.txt rectifier
+  compose point values $points
+  wrdata operating_points.txt point
 else
   echo "not regulating: reference current $&ibias_ua uA, output $&vout_op V"
 end
