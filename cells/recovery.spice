@@ -5,10 +5,10 @@
 * has recharged through 4 MOhm. Both paths below act only while VA and SHAPE
 * are apart by more than a dead zone, so at every operating point they carry no
 * current and the small-signal loop is the shaping loop alone.
-* A rising load pulls VA below SHAPE, and the shape path discharges the
-* capacitor. A falling load lifts VA above SHAPE, and the pull-down drains the
-* output, since a light load drains it at 0.2 mV/us or less and, with the pass
-* device off, only the divider's 40 uA does.
+* A rising load pulls VA below SHAPE, and the down path discharges the
+* capacitor. A falling load lifts VA above SHAPE, the up path charges it, and
+* the pull-down drains the output, since a light load drains it at 0.2 mV/us or
+* less and, with the pass device off, only the divider's 40 uA does.
 
 * SHAPE PAIR TAILS
 * 2 uA each from IBN, each in series with a 1/500 replica of the pass device.
@@ -25,28 +25,36 @@ xtailref reference IBN limitref VIN sg13_hv_pmos w=8u l=2u
 * SHAPE PAIR
 * wide, so the pair stays near weak inversion and the dead zone is about n Ut ln(5/3)
 xsenseva down VA tail VIN sg13_hv_pmos w=16u l=1u ng=2
-xsenseshape VSS SHAPE tail VIN sg13_hv_pmos w=16u l=1u ng=2
+xsenseshape up SHAPE tail VIN sg13_hv_pmos w=16u l=1u ng=2
 xreference reference reference VSS VSS sg13_hv_nmos w=2u l=2u
-* 1.25 tails: the VA side conducts past its sink once it carries 5/3 of the other
+* 1.25 tails: a side conducts past its sink once it carries 5/3 of the other
 xsinkdown down reference VSS VSS sg13_hv_nmos w=2.5u l=2u
+xsinkup up reference VSS VSS sg13_hv_nmos w=2.5u l=2u
 xrectifydown down down VSS VSS sg13_hv_nmos w=2u l=2u
+xrectifyup up up VSS VSS sg13_hv_nmos w=2u l=2u
 
 * SHAPE DOWN
 * The charge leaves SHAPE and an equal current enters MIRROR, so it runs
-* through the capacitor alone and the mirror's balance is unchanged. Once the
-* excess. Twice the excess overshot by 7 mV 50 us after the 50 mA step at
-* ss_cold (schematic).
-* The path has no counterpart that charges SHAPE. Such a path must take from
-* MIRROR exactly what it feeds SHAPE, or the rest reaches VA through the
-* mirror. With its sink driven through a second mirror the output held a limit
-* cycle of about 30 mV peak to peak after the release to 1 mA (ss_cold, 3.6 V),
-* with the sink a quarter weak the release peaked 53 mV high, and with the sink
-* driven straight from the rectifier it chattered at its threshold during a
-* soft start and stopped the run on a time step too small (schematic).
+* through the capacitor alone and the mirror's balance is unchanged. Both
+* copies are 1:1 with the rectifier, so the path sinks the pair's excess itself;
+* twice the excess overshot by 7 mV 50 us after the 50 mA step at ss_cold
+* (schematic).
 xdownshape SHAPE down VSS VSS sg13_hv_nmos w=2u l=2u
 xdowncopy downsource down VSS VSS sg13_hv_nmos w=2u l=2u
 xdowndiode downsource downsource VIN VIN sg13_hv_pmos w=8u l=1u
 xdownmirror MIRROR downsource VIN VIN sg13_hv_pmos w=8u l=1u
+
+* SHAPE UP
+* One device carries the charge from MIRROR into SHAPE, so the current that
+* leaves the mirror net is exactly the one that charges the capacitor. A sink
+* on MIRROR matched to a separate feed could not be matched closely enough
+* (failure log). Its gate hangs from VIN on a long diode, which must drop more
+* than the mirror diode's Vsg before the device conducts, so it is hard off at
+* idle, and its body on VIN keeps the junction from SHAPE to MIRROR reverse
+* biased during a start-up.
+xupcopy upgate up VSS VSS sg13_hv_nmos w=4u l=2u
+xupdiode upgate upgate VIN VIN sg13_hv_pmos w=0.5u l=40u
+xupshape SHAPE upgate MIRROR VIN sg13_hv_pmos w=20u l=1u ng=4
 
 * PULL-DOWN PAIR
 * Its tail copies the low-input detector's FB side, which carries its current
@@ -59,17 +67,16 @@ xpulltailref pullref ARM VIN VIN sg13_hv_pmos w=4u l=8u
 xpullsenseva VSS VA pulltail VIN sg13_hv_pmos w=8u l=1u
 xpullsenseshape pullexcess SHAPE pulltail VIN sg13_hv_pmos w=8u l=1u
 xpullreference pullref pullref VSS VSS sg13_hv_nmos w=2u l=2u
-* 1.25 tails, the shape pair's dead zone mirrored. Its offset is about 2 mV
-* against a dead zone of 13 mV at -40 C, and a pair that conducted at balance
-* would load the output at every operating point.
-xpullsink pullexcess pullref VSS VSS sg13_hv_nmos w=2.5u l=2u
+* 1.4 tails, a dead zone about 1.7 times the shape pair's at every
+* temperature, so the up path finishes the recovery. With both at 1.25 the
+* pull-down held the output 4 mV high against the pass device for over 3 ms
+* after a start at no load (schematic).
+xpullsink pullexcess pullref VSS VSS sg13_hv_nmos w=2.8u l=2u
 xpullrectify pullexcess pullexcess VSS VSS sg13_hv_nmos w=2u l=2u
 
 * PULL-DOWN DRIVE
 * 64 times the excess lifts the pull-down's gate past 0.6 V within about 2 us
-* of a release, ahead of the output's peak. While the shaping capacitor
-* recharges, the pull-down holds the output a few mV above its target against
-* the pass device's excess current, so its gain sets that error.
+* of a release, ahead of the output's peak
 xpullcopy pullsource pullexcess VSS VSS sg13_hv_nmos w=8u l=2u
 xpullsourcediode pullsource pullsource VIN VIN sg13_hv_pmos w=2u l=1u
 xpullgatecopy pullgate pullsource VIN VIN sg13_hv_pmos w=32u l=1u ng=4

@@ -96,11 +96,14 @@ UNITS = [
 RECOVERY_NMOS = [
     ("xsinkdown", 2.5, 2, 1, "down", "reference", "VSS"),
     ("xreference", 2, 2, 1, "reference", "reference", "VSS"),
+    ("xsinkup", 2.5, 2, 1, "up", "reference", "VSS"),
     ("xrectifydown", 2, 2, 1, "down", "down", "VSS"),
+    ("xrectifyup", 2, 2, 1, "up", "up", "VSS"),
+    ("xupcopy", 4, 2, 1, "upgate", "up", "VSS"),
     ("xdownshape", 2, 2, 1, "shape", "down", "VSS"),
     ("xdowncopy", 2, 2, 1, "downsource", "down", "VSS"),
     ("xpullreference", 2, 2, 1, "pullref", "pullref", "VSS"),
-    ("xpullsink", 2.5, 2, 1, "pullexcess", "pullref", "VSS"),
+    ("xpullsink", 2.8, 2, 1, "pullexcess", "pullref", "VSS"),
     ("xpullrectify", 2, 2, 1, "pullexcess", "pullexcess", "VSS"),
     ("xpullcopy", 8, 2, 1, "pullsource", "pullexcess", "VSS"),
     ("xpullgatediode", 0.5, 20, 1, "pullgate", "pullgate", "VSS"),
@@ -110,7 +113,7 @@ RECOVERY_NMOS = [
 ]
 RECOVERY_UNITS = [
     ("xsenseva", 16, 1, 2, "down", "VA", "tail"),
-    ("xsenseshape", 16, 1, 2, "VSS", "shape", "tail"),
+    ("xsenseshape", 16, 1, 2, "up", "shape", "tail"),
     ("xpullsenseva", 8, 1, 1, "VSS", "VA", "pulltail"),
     ("xpullsenseshape", 8, 1, 1, "pullexcess", "shape", "pulltail"),
     ("xtaila", 8, 2, 1, "tail", "IBN", "limita"),
@@ -119,6 +122,8 @@ RECOVERY_UNITS = [
     ("xlimita", 40, 0.45, 8, "limita", "GATE", "VIN"),
     ("xlimitref", 40, 0.45, 8, "limitref", "GATE", "VIN"),
     ("xlimitb", 40, 0.45, 8, "limitb", "GATE", "VIN"),
+    ("xupdiode", 0.5, 40, 1, "upgate", "upgate", "VIN"),
+    ("xupshape", 20, 1, 4, "shape", "upgate", "mirror"),
     ("xdowndiode", 8, 1, 1, "downsource", "downsource", "VIN"),
     ("xdownmirror", 8, 1, 1, "mirror", "downsource", "VIN"),
     ("xpulltaila", 4, 8, 1, "pulltail", "fbside", "VIN"),
@@ -190,8 +195,8 @@ LIMIT_NETS = ["ISNS", "error", "sense", "follow", "threshold", "th1", "th2", "ct
 NETS = ["VSS", "VIN", "VREF", "FB", "IBN", "GATE", "REFSLOW", "tail1", "tail2", "fold1", "fold2",
         "nbias", "ncasc", "mirror", "VA", "shape", "atail", "arefd", "DROPOUT", "HOLD",
         "nb", "x", "s2", "h", "hs", "hl", "p", "q",
-        "VOUT", "limita", "limitb", "limitref", "tail", "reference", "down",
-        "downsource", "pulltail", "pullref", "pullexcess", "pullsource", "pullgate", "fbside", "holdref"]
+        "VOUT", "limita", "limitb", "limitref", "tail", "reference", "down", "up",
+        "upgate", "downsource", "pulltail", "pullref", "pullexcess", "pullsource", "pullgate", "fbside", "holdref"]
 PORTS = ["VIN", "VSS", "VREF", "FB", "IBN", "GATE", "ISNS", "VOUT"]
 PITCH = 0.8
 WIRE = 0.3

@@ -168,28 +168,68 @@ def plot_load_regulation(spec, run, out):
     return finish(figure, "Load regulation", run, out / "load_regulation.png")
 
 
+def load_step_run(spec, corner):
+    """Waveform and figures of the load_step run at corner and 2.5 V input."""
+    folder = run_at(spec, "load_step", corner, vdd=2.5)
+    try:
+        time, vout, current = settling.read_waveform(folder / settling.WAVEFORM_FILE)
+        figures, undecided = settling.measure(folder)
+        step, release = settling.edges(time, current)
+    except settling.SettlingError as error:
+        raise PlotError(f"{folder}: {error}") from None
+    if undecided:
+        raise PlotError(f"{folder}: " + "; ".join(undecided.values()))
+    return time, vout, current, figures, (step, release)
+
+
+ZOOM = (-20e-6, 300e-6)       # window about each edge, s
+
+
+def edge_panels(axes, time, vout, edges, **style):
+    """The output about the step and about the release, in mV from its level before each edge."""
+    for axis, edge in zip(axes, edges):
+        inside = (time >= edge + ZOOM[0]) & (time <= edge + ZOOM[1])
+        before = np.interp(edge, time, vout)
+        axis.plot((time[inside] - edge) * 1e6, (vout[inside] - before) * 1e3, **style)
+
+
 def plot_load_step(spec, run, out):
-    figure, (output, load) = plt.subplots(2, 1, sharex=True, figsize=(7, 5),
-                                          gridspec_kw={"height_ratios": [3, 1]})
+    figure = plt.figure(figsize=(7, 6))
+    grid = figure.add_gridspec(2, 2, height_ratios=[1, 1])
+    whole = figure.add_subplot(grid[0, :])
+    step_axis, release_axis = figure.add_subplot(grid[1, 0]), figure.add_subplot(grid[1, 1])
     for corner in CORNERS:
-        folder = run_at(spec, "load_step", corner, vdd=2.5)
-        try:
-            time, vout, current = settling.read_waveform(folder / settling.WAVEFORM_FILE)
-            figures, undecided = settling.measure(folder)
-        except settling.SettlingError as error:
-            raise PlotError(f"{folder}: {error}") from None
-        if undecided:
-            raise PlotError(f"{folder}: " + "; ".join(undecided.values()))
-        text = (f"{corner}: within 2 mV {figures['settling_ms']:.2f} ms after the step, "
-                f"{figures['release_overshoot_mv']:.0f} mV over on release")
-        output.plot(time * 1e3, vout, label=text)
-        load.plot(time * 1e3, current * 1e3)
-    output.set_ylabel("output (V)")
-    output.legend(fontsize=7)
-    load.set_ylabel("load (mA)")
-    load.set_xlabel("time (ms)")
+        time, vout, _, figures, edges = load_step_run(spec, corner)
+        text = (f"{corner}: {figures['step_deviation_mv']:.1f} mV from the final value 50 us after "
+                f"the step, release peak {figures['release_peak_mv']:.0f} mV")
+        whole.plot(time * 1e3, vout, label=text)
+        edge_panels((step_axis, release_axis), time, vout, edges)
+    whole.set_ylabel("output (V)")
+    whole.set_xlabel("time (ms)")
+    whole.legend(fontsize=6)
+    for axis, name in ((step_axis, "step to 50 mA"), (release_axis, "release to 1 mA")):
+        axis.set_xlabel(f"time after the {name} (us)")
+        axis.set_ylabel("output change (mV)")
+        axis.grid(True, linewidth=0.3)
     return finish(figure, "Load step of 1 to 50 mA in 1 us, 5 ms hold and release, "
                   "0.1 ohm ESR, VIN 2.5 V", run, out / "load_step.png")
+
+
+def plot_load_step_before(spec, run, before, before_run, out, corner="tt"):
+    """The load step at one corner against the same bench of an earlier run."""
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.5), sharey=True)
+    for source, label, style in ((before, before_run, {"color": "grey", "linestyle": "--"}),
+                                 (spec, run, {"color": "C0"})):
+        time, vout, _, figures, edges = load_step_run(source, corner)
+        edge_panels(axes, time, vout, edges, label=label, **style)
+    for axis, name in zip(axes, ("step to 50 mA", "release to 1 mA")):
+        axis.set_xlabel(f"time after the {name} (us)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("output change (mV)")
+    axes[1].legend(fontsize=6)
+    return finish(figure, f"Load step before and after the large-signal recovery, {corner}, VIN 2.5 V, "
+                  "0.1 ohm ESR, no bypass", f"solid: {run}; dashed: {before_run}",
+                  out / "load_step_before_after.png")
 
 
 def plot_psrr(spec, run, out):
@@ -325,9 +365,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files (default doc)")
     parser.add_argument("--run", required=True, help='name of the run, printed on every figure, '
                         'for example "CI run of commit abc1234"')
+    parser.add_argument("--before", type=Path,
+                        help="spec folder of an earlier run of the load_step bench, drawn against this one")
+    parser.add_argument("--before-run", help="name of that earlier run, required with --before")
     parser.add_argument("--no-model-noise", action="store_true",
                         help=f"leave out the noise plot, which needs {MODEL_NOISE} in the run")
     arguments = parser.parse_args(argv)
+    if (arguments.before is None) != (arguments.before_run is None):
+        parser.error("--before and --before-run go together")
 
     plots = [plot_loop_gain, plot_load_regulation, plot_load_step, plot_psrr, plot_startup,
              plot_restart, plot_low_input, plot_line_step, plot_limit]
@@ -339,6 +384,10 @@ def main(argv=None):
         return 1
     else:
         plots.append(plot_noise)
+
+    if arguments.before is not None:
+        plots.append(lambda spec, run, out: plot_load_step_before(spec, run, arguments.before,
+                                                                  arguments.before_run, out))
 
     try:
         for plot in plots:

@@ -18,6 +18,11 @@ LIGHT_LOAD = 1e-3
 SAMPLES = 30
 SUPPLY_STEP = 5e-3
 NGSPICE_MINUTES = 10
+# How far GATE may settle from its 1 mA value in the closed-loop offset run.
+# The core's gain from FB to GATE is about 2,000 at tt, so 20 mV of GATE is
+# about 10 uV at FB, under 1% of an offset sigma of about 3 mV; a sample that
+# settles on the current limit's branch lies hundreds of millivolts off.
+GATE_TOLERANCE = 20e-3
 
 # The runs of one corner go two at a time, each an ngspice of one thread, so
 # the bench's four corners together stay within eight cores.
@@ -430,19 +435,39 @@ def mismatch_sample(sim, seed, gate_light):
         "fb 0 divider", "fbdivider 0 divider")
     vref = sim.values["vref"]
 
-    # The window stays within 30 mV of the reference (six offset sigmas),
-    # because a sweep that starts deep below it finds the current limit
-    # engaged and falls back to transient operating points, ten seconds each.
-    control = f"""
+    # The loop is closed around the core at DC: FB follows GATE's distance from
+    # its 1 mA value with a gain of one, so GATE settles as far from that value
+    # as the offset is (millivolts), which is that over the core's gain at FB,
+    # and FB there is the sample's offset. An open FB sweep, as before, ran past
+    # its 10 minutes at tt: in its 30 mV window below the reference it met the
+    # current limit's branch and a solution with GATE at VIN, and fell back to
+    # transient operating points at many of its steps.
+    circuit = circuit.replace("vfb fb 0 dc {fb} ac 1",
+                              f"bfb fb 0 v = {num(vref)} + ({num(gate_light)} - v(gate))")
+    if "bfb fb 0" not in circuit:
+        raise BenchError("the core deck has no FB source to close the loop on")
+    # Without a hint on GATE, two of the first 15 samples at tt failed their
+    # source stepping, and the transient fallback settled on a second solution,
+    # GATE at VIN and FB at 0.64 V.
+    circuit += f".nodeset v(gate)={num(gate_light)}\n"
+    control = """
 op
 let ratio = v(fbdivider) / v(sense)
 echo "ratio = $&ratio"
-dc vfb {num(vref - 0.03)} {num(vref + 0.03)} 0.5m
-meas dc fb_light when v(gate)={num(gate_light)} rise=1
+echo "fb_light = $&v(fb)"
+echo "gate_reached = $&v(gate)"
 """
-    figures = sample.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light"),
+    figures = sample.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light", "gate_reached"),
                          header=header, options="reltol=1e-4")
-    return figures["fb_light"] - vref, figures["ratio"]
+    return sample_offset(f"mismatch_{seed}", figures, gate_light, vref), figures["ratio"]
+
+
+def sample_offset(name, figures, gate_light, vref):
+    """FB's offset from the reference in a closed-loop offset run, refused where GATE settled off its target."""
+    if abs(figures["gate_reached"] - gate_light) > GATE_TOLERANCE:
+        raise BenchError(f"{name}: GATE settled at {figures['gate_reached']:.4f} V, "
+                         f"not at its 1 mA value {gate_light:.4f} V, so FB there is no offset")
+    return figures["fb_light"] - vref
 
 
 def mismatch_spread(samples):

@@ -390,3 +390,20 @@ def test_step_in_a_thread_keeps_the_floating_point_traps():
         step = pool.submit(modelbench.guarded, np.divide, np.float64(1.0), 0.0)
         with pytest.raises(FloatingPointError):
             step.result()
+
+
+@pytest.mark.parametrize("fb, gate, offset", [(1.2031, 2.7381, 3.1e-3), (1.1969, 2.7445, -3.1e-3)])
+def test_closed_loop_offset_with_its_sign(fb, gate, offset):
+    figures = dict(fb_light=fb, gate_reached=gate)
+    assert modelbench.sample_offset("s", figures, 2.7413, 1.2) == pytest.approx(offset, abs=1e-9)
+
+
+@pytest.mark.parametrize("gate", [3.3, 2.3514, 2.7413 + 0.03, 2.7413 - 0.03])
+def test_closed_loop_offset_off_its_target_fails(gate):
+    with pytest.raises(modelbench.BenchError, match="no offset"):
+        modelbench.sample_offset("s", dict(fb_light=1.2, gate_reached=gate), 2.7413, 1.2)
+
+
+def test_closed_loop_offset_without_figures_fails():
+    with pytest.raises(KeyError):
+        modelbench.sample_offset("s", dict(fb_light=1.2), 2.7413, 1.2)

@@ -153,3 +153,11 @@ def test_run_name_is_required(tmp_path):
     result = run_script("--spec", tmp_path, "--out", tmp_path, "--no-model-noise")
     assert result.returncode != 0
     assert "--run" in result.stderr
+
+
+@pytest.mark.parametrize("extra", [["--before", "elsewhere"], ["--before-run", "earlier run"]])
+def test_before_needs_its_run_name(tmp_path, extra):
+    result = run_script("--spec", tmp_path, "--out", tmp_path, "--run", "test run", "--no-model-noise", *extra)
+    assert result.returncode != 0
+    assert "--before and --before-run go together" in result.stderr
+    assert not list(tmp_path.glob("*.png"))

@@ -15,4 +15,4 @@ cwgate gate 0 0.5p
 * OPERATING POINT HINTS
 .nodeset v(xcore.xbuffer_h)={vin} v(xcore.hold)=0 v(xcore.xbuffer_hl)={vin}
 .nodeset v(xcore.xbuffer_p)=0 v(xcore.xbuffer_q)={vin} v(xbias.sense)=0
-.nodeset v(xcore.dropout)=0
+.nodeset v(xcore.dropout)=0 v(xcore.xlimit_error)=0
