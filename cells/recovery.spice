@@ -26,6 +26,15 @@ xtailref reference IBN limitref VIN sg13_hv_pmos w=8u l=2u
 * wide, so the pair stays near weak inversion and the dead zone is about n Ut ln(5/3)
 xsenseva down VA tail VIN sg13_hv_pmos w=16u l=1u ng=2
 xsenseshape up SHAPE tail VIN sg13_hv_pmos w=16u l=1u ng=2
+* The up path's device conducts from MIRROR into SHAPE only while SHAPE is
+* below MIRROR. At light load in the hot corners VA settles above MIRROR (by
+* 137 mV at ff_hot, 3.6 V and no load, schematic), so with SHAPE near VA the
+* device conducted the other way, from SHAPE into MIRROR, which widened the
+* error that turned it on: after a release to no load the output held 8 mV
+* high for 25 ms (extracted core, ff_hot, 3.6 V). This third input, on MIRROR,
+* takes the tail whenever MIRROR is the lowest of the three gates, so the up
+* side conducts only while SHAPE lies a dead zone below both VA and MIRROR.
+xsensemirror VSS MIRROR tail VIN sg13_hv_pmos w=16u l=1u ng=2
 xreference reference reference VSS VSS sg13_hv_nmos w=2u l=2u
 * 1.25 tails: a side conducts past its sink once it carries 5/3 of the other
 xsinkdown down reference VSS VSS sg13_hv_nmos w=2.5u l=2u

@@ -114,6 +114,7 @@ RECOVERY_NMOS = [
 RECOVERY_UNITS = [
     ("xsenseva", 16, 1, 2, "down", "VA", "tail"),
     ("xsenseshape", 16, 1, 2, "up", "shape", "tail"),
+    ("xsensemirror", 16, 1, 2, "VSS", "mirror", "tail"),
     ("xpullsenseva", 8, 1, 1, "VSS", "VA", "pulltail"),
     ("xpullsenseshape", 8, 1, 1, "pullexcess", "shape", "pulltail"),
     ("xtaila", 8, 2, 1, "tail", "IBN", "limita"),

@@ -23,6 +23,14 @@ NGSPICE_MINUTES = 10
 # about 10 uV at FB, under 1% of an offset sigma of about 3 mV; a sample that
 # settles on the current limit's branch lies hundreds of millivolts off.
 GATE_TOLERANCE = 20e-3
+# How often, and by how much, FB may fall back as GATE's target rises in the
+# closed-loop sweep across the load range (fit_window). FB is written with 15
+# digits; a fall under a nanovolt is rounding.
+MAX_FB_STEPS = 10
+MAX_FB_STEP = 300e-6
+FB_RESOLUTION = 1e-9
+# Leading steps of that sweep that may miss their target (first_on_target).
+MAX_LEADING = 100
 
 # The runs of one corner go two at a time, each an ngspice of one thread, so
 # the bench's four corners together stay within eight cores.
@@ -243,6 +251,87 @@ wrdata divider_noise.txt onoise_spectrum
     return figures["ratio"], figures["resistance"], noise[:, 0], noise[:, 1] ** 2
 
 
+def closed_core(vref, target=0.0, held=False):
+    """The core deck with its loop closed at DC: FB follows GATE's distance from
+    the voltage of the source vtarget with a gain of one, so GATE settles as far
+    from that voltage as FB is from the reference, a few millivolts, and FB is
+    where the core's open transfer brings GATE there, to within 1/2,000 of that
+    distance (the core's gain from FB to GATE is about 2,000).
+
+    held: the feedback reaches FB through 1 kOhm onto 1 MF, a pole at 0.2 nHz,
+    and vfb (AC 1) in series, so the loop is closed at the operating point and
+    open for the AC and noise runs from 10 mHz up.
+    """
+    circuit = (DECKS / "core.cir").read_text()
+    line = "vfb fb 0 dc {fb} ac 1"
+    if line not in circuit:
+        raise BenchError("the core deck has no FB source to close the loop on")
+    feedback = f"vtarget target 0 dc {num(target)}\n"
+    if held:
+        feedback += (f"bfb fbclosed 0 v = {num(vref)} + (v(target) - v(gate))\n"
+                     "rhold fbclosed fbheld 1k noisy=0\nchold fbheld 0 1e6\nvfb fb fbheld dc 0 ac 1")
+    else:
+        feedback += f"bfb fb 0 v = {num(vref)} + (v(target) - v(gate))"
+    return circuit.replace(line, feedback) + f".nodeset v(gate)={num(target)}\n"
+
+
+def located(feedback, gate, target, vref):
+    """FB of one closed-loop point, refused where GATE missed its target or FB lies over 10 mV from the reference."""
+    if abs(gate - target) > GATE_TOLERANCE or abs(feedback - vref) > 0.01:
+        raise BenchError(f"GATE settled at {gate:.4f} V against its target {target:.4f} V with FB at "
+                         f"{feedback:.5f} V: the core does not reach the pass gate voltages within 10 mV "
+                         "of the reference")
+    return feedback
+
+
+def first_on_target(gate, target, most=MAX_LEADING):
+    """The first step of a closed-loop sweep whose GATE is on its target.
+
+    The sweep's first operating point can fail its stepping and end ngspice's
+    short transient fallback with the soft-started reference unsettled and GATE
+    at VIN; the steps after it start from that point, and at tt and 2.5 V input
+    the first 10 of 3,000 missed their target. Such leading steps are dropped,
+    at most MOST of them, and a miss after the first hit is refused.
+    """
+    off = np.abs(gate - target) > GATE_TOLERANCE
+    if np.all(off):
+        raise BenchError("no step of the closed-loop sweep has GATE on its target")
+    first = int(np.argmax(~off))
+    if first > most:
+        raise BenchError(f"the first {first} steps of the closed-loop sweep miss their target")
+    if np.any(off[first:]):
+        raise BenchError("GATE leaves its target within the closed-loop sweep")
+    return first
+
+
+def fit_window(k, steps, half=5):
+    """The 2 half + 1 sweep steps nearest step k over which FB rises throughout.
+
+    steps[i] is true where FB fell from step i to step i + 1. At ff_hot and
+    ss_cold a few operating points of the closed-loop sweep needed gmin
+    stepping, and FB fell back there by up to 125 uV while GATE went on rising,
+    so the gains are fitted beside such a step, never across it.
+    """
+    length = len(steps) + 1
+    for shift in range(length):
+        for start in (k - half - shift, k - half + shift):
+            if 0 <= start and start + 2 * half < length and not np.any(steps[start:start + 2 * half]):
+                return slice(start, start + 2 * half + 1)
+    raise BenchError("no stretch of the sweep over which FB rises throughout")
+
+
+def gains_of_sweep(feedback, va, gate, gates, gate_light, steps):
+    """Amplifier and follower gains at each load's gate voltage, the FB of each, and FB at 1 mA."""
+    points = np.interp(gates, gate, feedback)
+    amp_gain, follower_gain = [], []
+    for target_gate in gates:
+        window = fit_window(int(np.searchsorted(gate, target_gate)), steps)
+        amp_gain.append(np.polyfit(feedback[window], va[window], 1)[0])
+        follower_gain.append(np.polyfit(va[window], gate[window], 1)[0])
+    fb_light = float(np.interp(gate_light, gate, feedback))
+    return np.array(amp_gain), np.array(follower_gain), points, fb_light
+
+
 def locate(sim, vref, gate_targets):
     """FB values that bring GATE to each target, by a coarse sweep."""
     control = f"""
@@ -267,7 +356,51 @@ def crossing(x, y, target):
 
 
 def core_gains(sim, vref, gates, gate_light):
-    """Amplifier and follower gains at each load point, from a fine FB sweep."""
+    """Amplifier and follower gains at each load point, from a fine sweep across the load range.
+
+    The sweep runs with the loop closed around the core (closed_core), GATE's
+    target from 20 mV beyond the heaviest load's gate voltage to 20 mV beyond
+    the lightest's, reading FB, VA and GATE. At tt its gains agree with an open
+    FB sweep's within 0.1%, in 21 s against 60 s, and at ff_hot and ss_hot the
+    open sweep needed gmin stepping at many steps and ran past its 10 minutes.
+    Where the closed loop finds no operating point (tt, 2.5 V input), the
+    open sweep runs instead. Each is refused on its own checks.
+    """
+    try:
+        return core_gains_closed(sim, vref, gates, gate_light)
+    except BenchError as closed:
+        try:
+            return core_gains_open(sim, vref, gates, gate_light)
+        except BenchError as opened:
+            raise BenchError(f"closed-loop sweep: {closed}; open sweep: {opened}") from None
+
+
+def core_gains_closed(sim, vref, gates, gate_light):
+    low, high = gates[-1] - 0.02, max(gates[0], gate_light) + 0.02
+    control = f"""
+dc vtarget {num(low)} {num(high)} {num((high - low) / 3000)}
+set numdgt=15
+wrdata core_dc_closed.txt v(fb) v(xcore.va) v(gate)
+"""
+    sim.run("core_dc_closed", closed_core(vref, low), control)
+    data = read_table(sim.folder / "core_dc_closed.txt", 6)
+    target, feedback, va, gate = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    first = first_on_target(gate, target)
+    target, feedback, va, gate = target[first:], feedback[first:], va[first:], gate[first:]
+    for end in (0, -1):
+        located(feedback[end], gate[end], target[end], vref)
+    if gate[0] > min(gates) or gate[-1] < max(gates):
+        raise BenchError("the closed-loop sweep does not span the load range")
+    if np.any(np.diff(gate) <= 0):
+        raise BenchError("GATE does not rise steadily with its target over the load range")
+    steps = np.diff(feedback) < -FB_RESOLUTION
+    if np.count_nonzero(steps) > MAX_FB_STEPS or np.any(np.diff(feedback)[steps] < -MAX_FB_STEP):
+        raise BenchError("FB does not rise steadily with GATE over the load range")
+    return gains_of_sweep(feedback, va, gate, gates, gate_light, steps)
+
+
+def core_gains_open(sim, vref, gates, gate_light):
+    """The same gains from an open fine FB sweep, placed by an open coarse sweep."""
     heavy, light = locate(sim, vref, [gates[-1] - 0.02, max(gates[0], gate_light) + 0.02])
     step = (light - heavy) / 3000
     control = f"""
@@ -290,8 +423,42 @@ wrdata core_dc.txt v(xcore.va) v(gate)
     return np.array(amp_gain), np.array(follower_gain), points, fb_light
 
 
-def core_supply(sim, vin, fb_light):
-    """GATE's supply gain at fixed FB, and the current that the core draws from VREF, at the 1 mA point."""
+def core_supply(sim, vin, fb_light, gate_light):
+    """GATE's supply gain at fixed FB, and the current that the core draws from VREF, at the 1 mA point.
+
+    The operating point has the loop closed at DC and held open above it
+    (closed_core, held), and the gain is GATE's response at 10 mHz to the
+    supply. An operating point at a fixed FB in the open core lands 0.1 V of
+    GATE away at ss_hot, since 50 uV of FB is that much of GATE; it runs only
+    where the closed loop finds no operating point, and is refused where GATE
+    misses its target.
+    """
+    control = f"""
+op
+echo "gate_low = $&v(gate)"
+{REFERENCE_READOUT.strip()}
+alter vfb acmag=0
+alter vsupply acmag=1
+ac lin 1 10m 10m
+let supply_gain = real(v(gate))
+echo "supply_gain = $&supply_gain"
+"""
+    try:
+        figures = sim.run("core_supply", closed_core(sim.values["vref"], gate_light, held=True), control,
+                          expect=("gate_low", "supply_gain", "reference_current", "reference_resistance"))
+        located(fb_light, figures["gate_low"], gate_light, sim.values["vref"])
+        return figures["supply_gain"], figures["reference_current"], figures["reference_resistance"]
+    except BenchError as closed:
+        try:
+            gain, current, resistance, gate = core_supply_open(sim, vin, fb_light)
+            located(fb_light, gate, gate_light, sim.values["vref"])
+            return gain, current, resistance
+        except BenchError as opened:
+            raise BenchError(f"closed-loop supply point: {closed}; open: {opened}") from None
+
+
+def core_supply_open(sim, vin, fb_light):
+    """The same at a fixed FB in the open core, with GATE there."""
     control = f"""
 alter vfb dc = {num(fb_light)}
 op
@@ -304,7 +471,7 @@ echo "gate_high = $&v(gate)"
     figures = sim.run("core_supply", "core.cir", control,
                       expect=("gate_low", "gate_high", "reference_current", "reference_resistance"))
     gain = (figures["gate_high"] - figures["gate_low"]) / SUPPLY_STEP
-    return gain, figures["reference_current"], figures["reference_resistance"]
+    return gain, figures["reference_current"], figures["reference_resistance"], figures["gate_low"]
 
 
 def pin_offset(fb, vref, reference_current, reference_resistance):
@@ -316,9 +483,13 @@ def pin_offset(fb, vref, reference_current, reference_resistance):
 
 
 def core_response(sim, fb_heavy, gate_heavy, netlist):
-    """Frequency response and FB-referred noise of the core at full load."""
+    """Frequency response and FB-referred noise of the core at full load.
+
+    The operating point has the loop closed at DC and held open above it
+    (closed_core, held); the open core at a fixed FB runs only where that
+    finds no operating point.
+    """
     control = f"""
-alter vfb dc = {num(fb_heavy)}
 op
 let gate_op = v(gate)
 echo "gate_op = $&gate_op"
@@ -329,7 +500,14 @@ setplot noise1
 set filetype=binary
 write core_noise.raw
 """
-    figures = sim.run("core_ac", "core.cir", control, expect=("gate_op",))
+    try:
+        figures = sim.run("core_ac", closed_core(sim.values["vref"], gate_heavy, held=True), control,
+                          expect=("gate_op",))
+        if abs(figures["gate_op"] - gate_heavy) > 0.05:
+            raise BenchError(f"core AC point has GATE at {figures['gate_op']:.3f} V, not {gate_heavy:.3f} V")
+    except BenchError:
+        figures = sim.run("core_ac", "core.cir", f"alter vfb dc = {num(fb_heavy)}\n" + control,
+                          expect=("gate_op",))
     if abs(figures["gate_op"] - gate_heavy) > 0.05:
         raise BenchError(f"core AC point has GATE at {figures['gate_op']:.3f} V, not {gate_heavy:.3f} V")
     data = read_table(sim.folder / "core_ac.txt", 6)
@@ -459,6 +637,15 @@ echo "gate_reached = $&v(gate)"
 """
     figures = sample.run(f"mismatch_{seed}", circuit, control, expect=("ratio", "fb_light", "gate_reached"),
                          header=header, options="reltol=1e-4")
+    if abs(figures["gate_reached"] - gate_light) > GATE_TOLERANCE:
+        # ngspice's own transient fallback is short, and a sample whose
+        # stepping failed could end it with the soft-started reference near
+        # 0 V and GATE at VIN (one sample in 30 at tt). The sample runs once
+        # more straight into a transient of 4 ms, as long as the regulator
+        # benches' fallback and over 20 soft-start time constants, and is
+        # refused if it still misses its target.
+        figures = sample.run(f"mismatch_{seed}_settled", circuit, "optran 0 0 0 2u 4m 0\n" + control,
+                             expect=("ratio", "fb_light", "gate_reached"), header=header, options="reltol=1e-4")
     return sample_offset(f"mismatch_{seed}", figures, gate_light, vref), figures["ratio"]
 
 
@@ -601,7 +788,7 @@ def collect(pending):
 def core_steps(sim, gates, gate_light):
     """The core's runs, each placed by the one before it."""
     amp_gain, follower_gain, points, fb_light = core_gains(sim, sim.values["vref"], gates, gate_light)
-    supply_gain, reference_current, reference_resistance = core_supply(sim, sim.values["vin"], fb_light)
+    supply_gain, reference_current, reference_resistance = core_supply(sim, sim.values["vin"], fb_light, gate_light)
     response, noise_frequency, groups = core_response(sim, points[-1], gates[-1], core_pins(sim.netlist))
     return dict(amp_gain=amp_gain, follower_gain=follower_gain, points=points, fb_light=fb_light,
                 supply_gain=supply_gain, reference_current=reference_current,

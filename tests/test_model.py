@@ -407,3 +407,81 @@ def test_closed_loop_offset_off_its_target_fails(gate):
 def test_closed_loop_offset_without_figures_fails():
     with pytest.raises(KeyError):
         modelbench.sample_offset("s", dict(fb_light=1.2), 2.7413, 1.2)
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_closed_core_deck(held):
+    deck = modelbench.closed_core(1.2, 2.7413, held=held)
+    assert "vtarget target 0 dc 2.7413" in deck
+    assert ".nodeset v(gate)=2.7413" in deck
+    assert "vfb fb 0 dc {fb} ac 1" not in deck
+    if held:
+        assert "bfb fbclosed 0 v = 1.2 + (v(target) - v(gate))" in deck
+        assert "vfb fb fbheld dc 0 ac 1" in deck
+    else:
+        assert "bfb fb 0 v = 1.2 + (v(target) - v(gate))" in deck
+
+
+def test_located_point_near_its_target():
+    assert modelbench.located(1.20029, 2.8638, 2.8645, 1.2) == 1.20029
+
+
+@pytest.mark.parametrize("gate, fb", [(2.3514, 1.2005), (3.3, 0.64), (2.8645, 1.215)])
+def test_located_point_off_its_branch_fails(gate, fb):
+    with pytest.raises(modelbench.BenchError, match="does not reach"):
+        modelbench.located(fb, gate, 2.8645, 1.2)
+
+
+def test_fit_window_centred_on_a_clean_sweep():
+    steps = np.zeros(99, dtype=bool)
+    assert modelbench.fit_window(50, steps) == slice(45, 56)
+    assert modelbench.fit_window(0, steps) == slice(0, 11)
+    assert modelbench.fit_window(99, steps) == slice(89, 100)
+
+
+@pytest.mark.parametrize("glitch, window", [(48, slice(49, 60)), (52, slice(42, 53))])
+def test_fit_window_beside_a_step_back(glitch, window):
+    steps = np.zeros(99, dtype=bool)
+    steps[glitch] = True
+    chosen = modelbench.fit_window(50, steps)
+    assert chosen == window
+    assert not np.any(steps[chosen.start:chosen.stop - 1])
+
+
+def test_fit_window_without_a_clean_stretch_fails():
+    steps = np.zeros(30, dtype=bool)
+    steps[::5] = True
+    with pytest.raises(modelbench.BenchError, match="no stretch"):
+        modelbench.fit_window(15, steps)
+
+
+def test_gains_of_a_sweep_with_known_slopes():
+    # VA = 2500 (FB - 1.2) + 2.0 and GATE = 0.99 VA + 0.5, with FB falling back by 30 uV once
+    feedback = np.linspace(1.2, 1.2002, 301)
+    feedback[150:] -= 30e-6
+    va = 2500 * (feedback - 1.2) + 2.0
+    gate = 0.99 * va + 0.5
+    steps = np.diff(feedback) < -modelbench.FB_RESOLUTION
+    gates = np.array([gate[200], gate[40]])
+    amp, follower, points, fb_light = modelbench.gains_of_sweep(feedback, va, gate, gates, gate[100], steps)
+    assert amp == pytest.approx([2500, 2500], rel=1e-6)
+    assert follower == pytest.approx([0.99, 0.99], rel=1e-6)
+    assert points == pytest.approx([feedback[200], feedback[40]], abs=1e-12)
+    assert fb_light == pytest.approx(feedback[100], abs=1e-12)
+
+
+def test_first_on_target_drops_leading_misses():
+    target = np.linspace(2.4, 2.8, 50)
+    gate = target - 0.001
+    assert modelbench.first_on_target(gate, target) == 0
+    gate[:10] = 3.3
+    assert modelbench.first_on_target(gate, target) == 10
+
+
+@pytest.mark.parametrize("miss", [slice(0, 50), slice(20, 21), slice(0, 30)])
+def test_first_on_target_refuses(miss):
+    target = np.linspace(2.4, 2.8, 50)
+    gate = target - 0.001
+    gate[miss] = 3.3
+    with pytest.raises(modelbench.BenchError):
+        modelbench.first_on_target(gate, target, most=25)

@@ -16,3 +16,10 @@ cwgate gate 0 0.5p
 .nodeset v(xcore.xbuffer_h)={vin} v(xcore.hold)=0 v(xcore.xbuffer_hl)={vin}
 .nodeset v(xcore.xbuffer_p)=0 v(xcore.xbuffer_q)={vin} v(xbias.sense)=0
 .nodeset v(xcore.dropout)=0 v(xcore.xlimit_error)=0
+* The soft-started reference at its final value. Where an operating point fell
+* back to ngspice's short transient, it settled with REFSLOW still near 0 V and
+* GATE at VIN (a mismatch sample at tt).
+.nodeset v(xcore.xamp_refslow)={vref}
+* The large-signal recovery idle: its rectifiers off and its gate nodes at rest.
+.nodeset v(xcore.xamp_xrecovery_down)=0 v(xcore.xamp_xrecovery_up)=0 v(xcore.xamp_xrecovery_pullexcess)=0
+.nodeset v(xcore.xamp_xrecovery_pullgate)=0 v(xcore.xamp_xrecovery_upgate)={vin}
