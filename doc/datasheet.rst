@@ -554,7 +554,11 @@ The model and .noise agree within 1% on the output noise at every corner. The no
 Load step
 ---------
 
-The undershoot row reads the lowest output after a 1 to 50 mA step in 1 us. The output then recovers on the shaping pair's time constant. The load_step bench holds 50 mA for 5 ms, releases it to 1 mA in 1 us, and prints the time until the output stays within 2 mV of its DC value at the new load, and the overshoot above the 1 mA DC value after the release. These figures have no limit. From the CI job named above (ESR 0.1 ohm, no bypass):
+The undershoot row reads the lowest output after a 1 to 50 mA step in 1 us. The load_step bench holds 50 mA for 5 ms and releases it to 1 mA in 1 us (ESR 0.1 ohm, no bypass). It prints the largest deviation from the DC value at the new load from 50 us after each edge until the next (project rows load_step_recovery and load_release_recovery, at most 18 mV), the largest output after the release less the output before it (load_release_peak, at most 36 mV), and the time until the output stays within 2 mV of its DC value, which has no limit.
+
+The frequency-shaping loop recovers slowly on its own: the pass device's Vsg step stays across the shaping resistor until the shaping capacitor has recharged through 4 MOhm, and until then the loop has only its mid-band gain. The recovery block in the amplifier (``cells/recovery.spice``) acts only while VA and the shape node are apart by more than a dead zone of about n Ut ln(5/3), some 17 mV by hand at 27 C. After a rising load it discharges the shape node and feeds an equal current into the mirror net, so the charge runs through the capacitor alone. After a falling load one PMOS carries charge from the mirror net into the shape node, and a third input of the shaping pair, on the mirror net, lets it conduct only while the shape node lies a dead zone below both VA and the mirror net. A second pair with a dead zone about 1.7 times wider, whose tail copies the low-input detector's FB side and so carries current only while FB is at or above the reference, drives an output pull-down of 100/0.5 um through a mirror chain of 64 times its excess. At an operating point no path conducts, so the small-signal loop is the shaping loop alone; the stability post step reads the block's three rectifiers at both AC operating points of every stability run and refuses a loop where one conducts.
+
+Before the block, from the clean-clone CI run of commit ad77fbc:
 
 .. list-table::
    :header-rows: 1
@@ -604,6 +608,81 @@ The undershoot row reads the lowest output after a 1 to 50 mA step in 1 us. The 
      - 3.58
      - 52.4
      - 3.48
+
+With the block, from the sign-off run of commit 6496071 on this machine (``make check``; written by ``scripts/load_step_table.py`` from its load_step folders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Undershoot (mV)
+     - Step, largest deviation from 50 us (mV)
+     - Step, settling to 2 mV (ms)
+     - Release peak (mV)
+     - Release, largest deviation from 50 us (mV)
+     - Release, settling to 2 mV (ms)
+   * - tt, 2.5 V
+     - 39.2
+     - 4.8
+     - 0.800
+     - 18.6
+     - 1.1
+     - 0.036
+   * - tt, 3.6 V
+     - 38.5
+     - 4.9
+     - 0.820
+     - 18.3
+     - 0.9
+     - 0.032
+   * - ss_cold, 2.5 V
+     - 35.3
+     - 3.7
+     - 0.730
+     - 18.3
+     - 5.9
+     - 1.953
+   * - ss_cold, 3.6 V
+     - 35.3
+     - 3.9
+     - 0.757
+     - 18.0
+     - 5.5
+     - 1.579
+   * - ff_hot, 2.5 V
+     - 46.7
+     - 7.1
+     - 0.754
+     - 19.9
+     - 8.6
+     - 1.139
+   * - ff_hot, 3.6 V
+     - 45.6
+     - 6.8
+     - 0.765
+     - 19.7
+     - 8.6
+     - 1.396
+   * - ss_hot, 2.5 V
+     - 48.9
+     - 8.8
+     - 1.215
+     - 22.3
+     - 3.9
+     - 1.003
+   * - ss_hot, 3.6 V
+     - 47.8
+     - 7.9
+     - 1.238
+     - 21.8
+     - 3.4
+     - 0.866
+
+.. image:: load_step_before_after.png
+
+The step and the release at tt, 2.5 V, before the block (dashed, the load_step bench at tt on commit 297860a, the last commit before the block) and with it (solid, the run named above).
+
+On a release from 50 mA to no load in 1 us and on a 1 ms short released into no load or into 1 mA, the output stays inside the 2% window from 0.5 to 25 ms after the edge at every corner and both inputs (project rows noload_release_low, noload_release_high, short_release_low and short_release_high). Before the block the release to no load peaked at 1.854 to 1.867 V, stayed above 1.836 V for 2 to 4 ms, and undershot to 1.767 V about 11 ms later.
 
 Block figures
 -------------
@@ -679,7 +758,7 @@ The follower's local loop has no break point in the drawn core, so it is read fr
 Plots
 -----
 
-Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the CI job named above, commit ad77fbc, without simulating again. Each figure names that run.
+Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the sign-off run named above, commit 6496071, without simulating again; the before-and-after figure adds the load_step bench at tt on commit 297860a. Each figure names that run.
 
 .. image:: loop_gain.png
 
@@ -730,7 +809,7 @@ Input steps and rejection at 100 kHz
 
 The shaping array's bottom plates are the mirror diode's net and carry about 1.15 pF to the substrate in the extraction. On an input edge of 1.1 V/us that capacitance draws about 1.3 uA through the diode, and the mirror's copy would hand the same current to VA, which the 4 MOhm shaping resistor turns into volts. Before the repair an input fall from 3.6 to 2.5 V in 1 us at 50 mA lifted the output by 142 mV at tt, and the rejection at 100 kHz was 14 to 17 dB. A 27 um cap_cmim from VIN onto the diode side's folding node now carries the plates' charge through that side's cascode, so the diode current and VA hold while the mirror follows the input. The mirror is 2:1, with 2 uA in the diode and 1 uA in the copy, so that cascode has more current than the feed capacitor takes on a rising input, and the shaping resistor sits in an NWell on VIN. The attempts that failed are in the failure log.
 
-The line_step bench steps the input between 3.6 and 2.5 V in 1 us, both ways, at 50 mA and at 1 mA with 0.1 ohm ESR and no bypass. Its levels are its own, so every corner steps the whole input range. From the CI job named above, the largest deviation of the output from its level at the edge:
+The line_step bench steps the input between 3.6 and 2.5 V in 1 us, both ways, at 50 mA and at 1 mA with 0.1 ohm ESR and no bypass. Its levels are its own, so every corner steps the whole input range. From the clean-clone CI run of commit ad77fbc, before the recovery block, the largest deviation of the output from its level at the edge:
 
 .. list-table::
    :header-rows: 1
@@ -771,9 +850,9 @@ The limit for each edge is the 2% window, 36 mV (project rows line_fall and line
 Current limit
 -------------
 
-A replica finger of 10 um sits in the pass device's array and carries 1/1960 of its current while a common-gate pair holds its drain near VOUT, so it reads the pass device correctly in saturation and in dropout. Its current in an rppd is compared with a quarter of VREF by a PMOS pair biased from IBN, whose output integrates on a 5 pF error node. Past the threshold an NMOS follower from the error node lifts VA, so the buffer drives GATE back itself, and a second NMOS takes the low-input detector's excess off DROPOUT. A fast path charges the error node within about 1 us of a hard short. The limit draws about 1 uA of supply current: the quiescent current at tt and 3.6 V is 80.6 uA in the CI job above, against 79.6 uA before the limit was added.
+A replica finger of 10 um sits in the pass device's array and carries 1/1960 of its current while a common-gate pair holds its drain near VOUT, so it reads the pass device correctly in saturation and in dropout. Its current in an rppd is compared with a quarter of VREF by a PMOS pair biased from IBN, whose output integrates on a 5 pF error node. Past the threshold an NMOS follower from the error node lifts VA, so the buffer drives GATE back itself, and a second NMOS takes the low-input detector's excess off DROPOUT. A fast path charges the error node within about 1 us of a hard short. The limit draws about 1 uA of supply current: the quiescent current at tt and 3.6 V is 80.6 uA in the clean-clone CI run of commit ad77fbc, against 79.6 uA before the limit was added.
 
-From the CI job named above:
+From the clean-clone CI run of commit ad77fbc, before the recovery block:
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +904,8 @@ Known limits
 - The gate pole is 17.6 to 22.2 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
 - The buffer draws 33 to 34 uA at 50 mA, against 10 uA in the plan, and the divider 40 uA. The quiescent current at tt is in the tables above, within the 90 uA of the specification.
 - With no load the phase margin is 46.5 deg at ss_hot (2.5 V, no ESR, 2.2 uF), the smallest figure of the design, because the 40 uA of the divider is all that the pass device carries.
-- The load step recovers on the shaping time constant of about 1 ms, so the undershoot is a plateau, not a spike. The output is within 2 mV of its final value 2.4 to 3.6 ms after the step (Load step above).
+- The undershoot is still 35.3 to 48.9 mV against 100 mV of its row: the recovery acts only past its dead zone, and in the first microseconds the output cap alone holds the output. The output is within 2 mV of its final value 0.73 to 1.24 ms after the step (Load step above).
+- After a release to no load the output pull-down draws from the output while the shape node catches up, and the pass device supplies it: 0.74 mA 0.1 ms after the edge and 0.41 mA at 0.5 ms, none at 2 ms, in a schematic run at ff_hot and 3.6 V.
 - After a 1 ms short is released the output overshoots to 1.838 to 1.858 V at 1 mA, inside the 1.9 V of its row. When the output comes back, the pass device still carries the limit current, and its gate must rise about 0.5 V while the amplifier has only its mid-band gain.
 - The current limit has no foldback, and the IP has no thermal protection (Current limit above).
 - The start-up hold releases at 0.24 to 0.69 of the full IBN over the corners, not at exactly half. These figures are from the three original corners.

@@ -8,9 +8,11 @@ The regulator holds its output through fast input steps. The shaping capacitor's
 
 A current limit protects the pass device and the load. A 10 um replica finger in the pass device's array carries 1/1960 of its current, and a common-gate pair holds the replica's drain near VOUT, so the replica reads correctly in dropout too. Its current in an rppd is compared with a quarter of VREF, which makes the threshold independent of the bias current. Past the threshold the limit lifts VA through a follower and takes the low-input detector's current off DROPOUT, so the buffer itself drives GATE back. The output falls 10% at 77 to 93 mA, and a short to ground through 0.1 ohm draws at most 96 mA at 2.0 and 3.6 V input. A sustained short dissipates up to 0.34 W in the pass device (3.6 V input). The IP has no thermal protection, so the chip's own must handle a short that lasts.
 
+The regulator recovers from load steps in tens of microseconds. In the shaping amplifier the pass device's Vsg step stays across the shaping resistor until the shaping capacitor has recharged through its 4 MOhm, which held the output about 45 mV low for milliseconds after a 1 to 50 mA step, and on a release to no load let the shape node wind up while the pass device was off. A recovery block in the amplifier (cells/recovery.spice) acts only on large errors. A PMOS pair compares VA with the shape node and, past a dead zone of about 17 mV, discharges the shape node after a rising load, or charges it from the mirror net after a falling one, each with an equal charge on the mirror net so that the mirror's balance holds. A third input of the pair, on the mirror net, keeps the charging path from conducting backwards. A second pair with a wider dead zone, armed only while FB is at or above the reference, drives an output pull-down after a falling load. At an operating point both carry no current, so the small-signal loop is the shaping loop alone, and the stability post step refuses a point where a rectifier of the block conducts. The figures before and after are in the datasheet (Load step).
+
 The regulator has no logic (no clock, register or digital control), so the project has no RTL, logic testbench or OpenROAD flow.
 
-The amplifier, the buffer and the current limit together form the core, which is drawn by one klayout.db script from the kit's PCells (layout/core.py) and simulated from its extraction in every regulator bench. The bias reference, the pass device with its replica and the divider stay schematic.
+The amplifier with its recovery block, the buffer and the current limit together form the core, which is drawn by one klayout.db script from the kit's PCells (layout/core.py) and simulated from its extraction in every regulator bench. The bias reference, the pass device with its replica and the divider stay schematic.
 
 ```
  VIN ──┬──────────────┬─────────────────┬──────────────┐
@@ -128,11 +130,11 @@ One bench at one corner runs with `signoff sim signoff/ldo.toml BENCH --corner t
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block: ldo, core, amp, buffer, limit, bias, pass, divider |
+| cells/ | one hand-written SPICE subcircuit a block: ldo, core, amp, recovery, buffer, limit, bias, pass, divider |
 | benches/ | plain ngspice testbenches, one a figure group |
 | layout/ | the klayout.db script that draws the core from the kit's PCells, its plot, and the project's check of LU.b and wide-metal spacing |
 | shaper/ | the loop model and its bench, the loop-gain arithmetic of Tian's method run after the stability bench, the operating-point judgment of the psrr and noise runs, and the load step's settling figures |
-| scripts/ | the datasheet plots and the crossing runs |
+| scripts/ | the datasheet plots and tables, and the crossing runs |
 | signoff/ | the configurations (ldo.toml for the regulator, core.toml for the drawn core), the copies of the locked limits, and the pending list |
 | tests/ | Python tests, their decks under tests/cases, planted faults under tests/faults |
 | doc/ | datasheet, design review, failure log, plots |
