@@ -18,11 +18,12 @@ LIGHT_LOAD = 1e-3
 SAMPLES = 30
 SUPPLY_STEP = 5e-3
 NGSPICE_MINUTES = 10
-# How far GATE may settle from its 1 mA value in the closed-loop offset run.
-# The core's gain from FB to GATE is about 2,000 at tt, so 20 mV of GATE is
-# about 10 uV at FB, under 1% of an offset sigma of about 3 mV; a sample that
-# settles on the current limit's branch lies hundreds of millivolts off.
-GATE_TOLERANCE = 20e-3
+# How far GATE may settle from its target in a run with the loop closed around
+# the core. It settles as far off as FB is from the reference: a few
+# millivolts, and some 25 mV for a mismatch sample under the planted
+# degeneration fault, where a tolerance of 20 mV refused samples. On the current
+# limit's branch or with GATE at VIN it lies 0.39 V or more off.
+GATE_TOLERANCE = 0.1
 # How often, and by how much, FB may fall back as GATE's target rises in the
 # closed-loop sweep across the load range (fit_window). FB is written with 15
 # digits; a fall under a nanovolt is rounding.

@@ -398,7 +398,7 @@ def test_closed_loop_offset_with_its_sign(fb, gate, offset):
     assert modelbench.sample_offset("s", figures, 2.7413, 1.2) == pytest.approx(offset, abs=1e-9)
 
 
-@pytest.mark.parametrize("gate", [3.3, 2.3514, 2.7413 + 0.03, 2.7413 - 0.03])
+@pytest.mark.parametrize("gate", [3.3, 2.3514, 2.7413 + 0.15, 2.7413 - 0.15])
 def test_closed_loop_offset_off_its_target_fails(gate):
     with pytest.raises(modelbench.BenchError, match="no offset"):
         modelbench.sample_offset("s", dict(fb_light=1.2, gate_reached=gate), 2.7413, 1.2)
