@@ -6,7 +6,7 @@ The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 
 Sign-off figures
 ----------------
 
-The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit ad77fbc (2026-12-25, .ci/run with an empty HOME, 26 min 33 s on 8 cores). Rows marked (project) are the project's own. Stretch rows gate nothing.
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit ad77fbc (2026-12-25, .ci/run with an empty HOME, 26 min 33 s on 8 cores). Rows marked (project) are the project's own. Stretch rows gate nothing. The tables were not written again for the recovery block: they give the cells before it and lack its rows. The sign-off run of commit 6496071 (``make check`` on this machine, the block in) met all 42 rows of signoff/ldo.toml at every corner; its load-step figures are in the Load step section below, and its faults phase was stopped before the end.
 
 The drawn core alone, extracted, with its own gain bench:
 

@@ -40,7 +40,7 @@ The amplifier with its recovery block, the buffer and the current limit together
 
 ## Results
 
-Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 26 min 33 s on 8 cores, SIGNOFF PASS for both configurations) on a clean clone of commit ad77fbc, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
+Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 26 min 33 s on 8 cores, SIGNOFF PASS for both configurations) on a clean clone of commit ad77fbc, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports, and were not written again for the recovery block: they lack its rows (load_step_recovery, load_release_recovery, load_release_peak, noload_release_low and _high, short_release_low and _high, model_reference_load) and give the cells before it. The sign-off run of commit 6496071 (`make check` on this machine, the recovery block in) met all 42 rows of signoff/ldo.toml at every corner in 2,014 s of its spec phase; its load-step figures are in the datasheet (Load step), and its faults phase was stopped before the end. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
 
 The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match, capacitance extraction):
 
