@@ -610,25 +610,18 @@ def mismatch_sample(sim, seed, gate_light):
     header = folder / "header.spice"
     header.write_text(mismatch_header(sim.header.read_text(), seed))
     sample = Simulator(sim.header, sim.netlist, folder, sim.values)
-    circuit = (DECKS / "core.cir").read_text() + (DECKS / "divider.cir").read_text().replace(
-        "fb 0 divider", "fbdivider 0 divider")
     vref = sim.values["vref"]
-
-    # The loop is closed around the core at DC: FB follows GATE's distance from
-    # its 1 mA value with a gain of one, so GATE settles as far from that value
-    # as the offset is (millivolts), which is that over the core's gain at FB,
-    # and FB there is the sample's offset. An open FB sweep, as before, ran past
-    # its 10 minutes at tt: in its 30 mV window below the reference it met the
-    # current limit's branch and a solution with GATE at VIN, and fell back to
-    # transient operating points at many of its steps.
-    circuit = circuit.replace("vfb fb 0 dc {fb} ac 1",
-                              f"bfb fb 0 v = {num(vref)} + ({num(gate_light)} - v(gate))")
-    if "bfb fb 0" not in circuit:
-        raise BenchError("the core deck has no FB source to close the loop on")
-    # Without a hint on GATE, two of the first 15 samples at tt failed their
+    # The loop is closed around the core at DC (closed_core) with GATE's target
+    # at its 1 mA value, so GATE settles as far from that value as the offset
+    # is (millivolts), and FB there is the sample's offset. An open FB sweep, as
+    # before, ran past its 10 minutes at tt: in its 30 mV window below the
+    # reference it met the current limit's branch and a solution with GATE at
+    # VIN, and fell back to transient operating points at many of its steps.
+    # Without the hint on GATE, two of the first 15 samples at tt failed their
     # source stepping, and the transient fallback settled on a second solution,
     # GATE at VIN and FB at 0.64 V.
-    circuit += f".nodeset v(gate)={num(gate_light)}\n"
+    circuit = closed_core(vref, gate_light) + (DECKS / "divider.cir").read_text().replace(
+        "fb 0 divider", "fbdivider 0 divider")
     control = """
 op
 let ratio = v(fbdivider) / v(sense)
