@@ -89,7 +89,8 @@ xpullrectify pullexcess pullexcess VSS VSS sg13_hv_nmos w=2u l=2u
 xpullcopy pullsource pullexcess VSS VSS sg13_hv_nmos w=8u l=2u
 xpullsourcediode pullsource pullsource VIN VIN sg13_hv_pmos w=2u l=1u
 xpullgatecopy pullgate pullsource VIN VIN sg13_hv_pmos w=32u l=1u ng=4
-* long diode: a few uA lift the gate to about 2 V, for 15 mA of pull-down
+* long diode: a few uA lift the gate to about 2 V; at 2.2 V the pull-down drew
+* 22 mA (ff_hot, 3.6 V, schematic, before the third input of the shaping pair)
 xpullgatediode pullgate pullgate VSS VSS sg13_hv_nmos w=0.5u l=20u
 * Holds the gate low at idle. Without it the copy's leakage lifted the gate to
 * 0.38 V and the pull-down drew 4 uA from the output at ff_hot.
