@@ -25,11 +25,17 @@ NGSPICE_MINUTES = 10
 # limit's branch or with GATE at VIN it lies 0.39 V or more off.
 GATE_TOLERANCE = 0.1
 # How often, and by how much, FB may fall back as GATE's target rises in the
-# closed-loop sweep across the load range (fit_window). FB is written with 15
-# digits; a fall under a nanovolt is rounding.
-MAX_FB_STEPS = 10
+# closed-loop sweep across the load range (fit_window), and how far from a load
+# point its fit may move to miss a fall. The sweep runs at reltol 1e-6, so FB
+# is settled to about a microvolt: falls under 100 nV are the solver's (the
+# sweep under the planted degeneration fault at ff_hot fell by 1.4 and 2.7 nV),
+# while the falls where gmin stepping was needed are 10 to 40 uV (5 at ff_hot,
+# 11 there under the fault). 30 falls and 30 steps of shift are 1% of the
+# 3,000 steps.
+MAX_FB_STEPS = 30
 MAX_FB_STEP = 300e-6
-FB_RESOLUTION = 1e-9
+FB_RESOLUTION = 1e-7
+MAX_WINDOW_SHIFT = 30
 # Leading steps of that sweep that may miss their target (first_on_target).
 MAX_LEADING = 100
 
@@ -305,20 +311,21 @@ def first_on_target(gate, target, most=MAX_LEADING):
     return first
 
 
-def fit_window(k, steps, half=5):
+def fit_window(k, steps, half=5, most=MAX_WINDOW_SHIFT):
     """The 2 half + 1 sweep steps nearest step k over which FB rises throughout.
 
     steps[i] is true where FB fell from step i to step i + 1. At ff_hot and
     ss_cold a few operating points of the closed-loop sweep needed gmin
     stepping, and FB fell back there by up to 125 uV while GATE went on rising,
-    so the gains are fitted beside such a step, never across it.
+    so the gains are fitted beside such a step, never across it, and at most
+    MOST steps away from step k.
     """
     length = len(steps) + 1
-    for shift in range(length):
+    for shift in range(most + 1):
         for start in (k - half - shift, k - half + shift):
             if 0 <= start and start + 2 * half < length and not np.any(steps[start:start + 2 * half]):
                 return slice(start, start + 2 * half + 1)
-    raise BenchError("no stretch of the sweep over which FB rises throughout")
+    raise BenchError(f"no stretch of the sweep within {most} steps of a load point over which FB rises throughout")
 
 
 def gains_of_sweep(feedback, va, gate, gates, gate_light, steps):

@@ -455,6 +455,24 @@ def test_fit_window_without_a_clean_stretch_fails():
         modelbench.fit_window(15, steps)
 
 
+def test_fit_window_too_far_from_its_point_fails():
+    # FB falls at every step up to step 60: the first clean window starts
+    # there, 25 steps of shift from step 40's but 45 from step 20's
+    steps = np.zeros(120, dtype=bool)
+    steps[:60] = True
+    assert modelbench.fit_window(40, steps) == slice(60, 71)
+    with pytest.raises(modelbench.BenchError, match="within 30 steps"):
+        modelbench.fit_window(20, steps)
+
+
+def test_fit_window_honours_a_smaller_shift():
+    steps = np.zeros(99, dtype=bool)
+    steps[45:55] = True
+    assert modelbench.fit_window(50, steps, most=10) == slice(35, 46)
+    with pytest.raises(modelbench.BenchError, match="within 5 steps"):
+        modelbench.fit_window(50, steps, most=5)
+
+
 def test_gains_of_a_sweep_with_known_slopes():
     # VA = 2500 (FB - 1.2) + 2.0 and GATE = 0.99 VA + 0.5, with FB falling back by 30 uV once
     feedback = np.linspace(1.2, 1.2002, 301)
