@@ -6,7 +6,7 @@ The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 
 Sign-off figures
 ----------------
 
-The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit ad77fbc (2026-12-25, .ci/run with an empty HOME, 26 min 33 s on 8 cores). Rows marked (project) are the project's own. Stretch rows gate nothing. The tables were not written again for the recovery block: they give the cells before it and lack its rows. The sign-off run of commit 6496071 (``make check`` on this machine, the block in) met all 42 rows of signoff/ldo.toml at every corner; its load-step figures are in the Load step section below, and its faults phase was stopped before the end.
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit 7557bf7 (2026-12-26, .ci/run with an empty HOME, 70 min 54 s on 8 cores shared for most of it with up to two other simulation processes). Rows marked (project) are the project's own. Stretch rows gate nothing.
 
 The drawn core alone, extracted, with its own gain bench:
 
@@ -24,8 +24,8 @@ The drawn core alone, extracted, with its own gain bench:
      - Status
    * - core_gain: DC gain of the drawn core from FB to GATE at 50 mA and 2.5 V input, loaded by the pass device
      - at least 48 dB
-     - 63.623 dB
-     - 63.623 to 69.323 dB
+     - 63.818 dB
+     - 63.818 to 69.171 dB
      - ff_hot iload=0.05 vdd=2.5
      - extracted layout
      - met
@@ -48,57 +48,57 @@ The regulator, with the extracted core:
      - Status
    * - phase_margin: Phase margin, 0.1 to 50 mA, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least 45 deg
-     - 65.359 deg
-     - 65.359 to 130.33 deg
+     - 59.385 deg
+     - 59.385 to 123.77 deg
      - ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - loop_gain: DC loop gain at 50 mA and 2.5 V input
      - at least 60 dB
-     - 99.684 dB
-     - 99.684 to 107.39 dB
+     - 99.877 dB
+     - 99.877 to 107.24 dB
      - ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - load_regulation: Output change from 0.1 to 50 mA
      - at most 6 mV
-     - 0.69834 mV
-     - 0.18469 to 0.69834 mV
-     - ff_hot vdd=3.6
+     - 4.6785 mV
+     - 0.19007 to 4.6785 mV
+     - ss_cold vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - dropout: Dropout at 50 mA, where the output has fallen 1%
      - at most 400 mV
      - 155.7 mV
-     - 67.451 to 155.7 mV
+     - 67.423 to 155.7 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - undershoot: Undershoot for a 1 to 50 mA step in 1 us, ESR 0.1 ohm, no bypass
      - at most 100 mV
-     - 57.658 mV
-     - 42.357 to 57.658 mV
+     - 48.92 mV
+     - 35.266 to 48.92 mV
      - ss_hot vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - psrr: Supply rejection at 1 kHz, 50 mA, 2.5 V input
      - at least 40 dB
-     - 46.683 dB
-     - 46.683 to 48.158 dB
+     - 45.896 dB
+     - 45.896 to 47.468 dB
      - ss_hot iload=0.05 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - quiescent_current: Input current with no load, typical corner
      - at most 90 uA
-     - 80.632 uA
-     - 78.895 to 80.632 uA
+     - 81.533 uA
+     - 79.804 to 81.533 uA
      - tt vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - output_noise: Output noise from 10 Hz to 100 kHz at 50 mA, reference excluded
      - at most 40 uV
-     - 121.62 uV
-     - 91.733 to 121.62 uV
+     - 124.41 uV
+     - 94.664 to 124.41 uV
      - ss_hot iload=0.05
      - extracted core, schematic bias, pass, divider
      - missed on the schematic (stretch)
@@ -112,35 +112,35 @@ The regulator, with the extracted core:
    * - vout: Output voltage at 1 mA over corners and input, untrimmed
      - at least 1.764, at most 1.836 V
      - 1.8003 V
-     - 1.7997 to 1.8003 V
+     - 1.7998 to 1.8003 V
      - tt vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - vout_mismatch: Output voltage at 1 mA under mismatch, untrimmed
      - at least 1.764, at most 1.836 V
-     - 1.8107 V
-     - 1.791 to 1.8107 V
-     - tt sample 19
+     - 1.7881 V
+     - 1.7881 to 1.8104 V
+     - tt sample 3
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - offset: Error amplifier input offset in closed loop at 1 mA, untrimmed
      - no limit mV
-     - 0.716 mV
-     - 0.283 to 0.864 mV
+     - 0.733 mV
+     - 0.292 to 0.901 mV
      - tt
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
    * - offset_mismatch: Error amplifier input offset under mismatch, one sigma
      - no limit mV
-     - 3.098 mV
-     - 3.098 to 3.098 mV
+     - 3.3608 mV
+     - 3.3608 to 3.3608 mV
      - tt, sigma of 30 samples
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
    * - startup: Output after a cold start with a 1 us or 1 ms input ramp and 1 mA load
      - at least 1.764, at most 1.836 V
-     - 1.7976 V
-     - 1.7976 to 1.8008 V
+     - 1.8054 V
+     - 1.801 to 1.8054 V
      - ss_cold ramp=1e-06
      - extracted core, schematic bias, pass, divider
      - met on the schematic
@@ -153,170 +153,226 @@ The regulator, with the extracted core:
      - measured on the schematic (stretch)
    * - model_load_regulation: Load regulation of the model against the transistors at the same corner
      - at most 0.5 mV
-     - 0.0292 mV
-     - 0.014782 to 0.0292 mV
-     - ss_hot
+     - 0.030962 mV
+     - 0.016553 to 0.030962 mV
+     - ff_hot
      - model
      - met on the schematic
    * - startup_noload (project): Output 3 ms after a cold start with no load
      - at least 1.764, at most 1.836 V
-     - 1.8102 V
-     - 1.7989 to 1.8102 V
-     - ss_hot ramp=1e-06
+     - 1.8089 V
+     - 1.8046 to 1.8089 V
+     - ff_hot ramp=0.001
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - startup_noload_peak (project): Largest output after the loop closes in a cold start with no load
      - at least 1.764, at most 1.836 V
-     - 1.8239 V
-     - 1.8033 to 1.8239 V
-     - ff_hot ramp=0.001
+     - 1.8093 V
+     - 1.8062 to 1.8093 V
+     - ff_hot ramp=1e-06
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - low_input_follow (project): Input less output from 1.8 V down to 1.6 V input at 0.1 mA, where the output must follow the input
      - at most 50 mV
-     - 0.72679 mV
-     - 0.26779 to 0.72679 mV
+     - 0.68907 mV
+     - 0.26594 to 0.68907 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
-   * - model_error_budget (project): Untrimmed output error from the model's budget, offset and divider mismatch at three sigma with load and line regulation, root sum of squares, inside the 2% window of the output rows
+   * - model_error_budget (project): Untrimmed output error from the model's budget, offset and divider mismatch at three sigma with load and line regulation and the core's load on the reference's 10 kOhm source, root sum of squares, inside the 2% window of the output rows
      - at most 36 mV
-     - 17.165 mV
-     - 16.172 to 17.165 mV
+     - 18.014 mV
+     - 17.11 to 18.014 mV
      - ss_hot
      - model
      - met on the schematic
+   * - model_reference_load (project): Output error from the current that the core draws from VREF through the reference's 10 kOhm source resistance, at 1 mA
+     - no limit mV
+     - 0.75684 mV
+     - 0.52056 to 1.2713 mV
+     - tt
+     - model
+     - measured on the schematic (stretch)
    * - model_crossover (project): Crossover of the model's loop gain against the transistors' at 50 mA, 2.5 V input, no ESR and no bypass, as a magnitude
      - at most 10 %
-     - 0.6521 %
-     - 0.58143 to 0.6521 %
+     - 0.84246 %
+     - 0.37544 to 0.84246 %
      - ss_hot
      - model
      - met on the schematic
    * - model_phase_margin (project): Phase margin of the model's loop gain against the transistors' at 50 mA, 2.5 V input, no ESR and no bypass, as a magnitude
      - at most 5 deg
-     - 1.4349 deg
-     - 0.83513 to 1.4349 deg
+     - 1.8697 deg
+     - 1.0943 to 1.8697 deg
      - ss_cold
      - model
      - met on the schematic
    * - restart_dip_peak (project): Largest output after a 50 us input dip to 0 V at 1 mA, the input back in 1 us
      - at most 1.9 V
-     - 1.807 V
-     - 1.8019 to 1.807 V
+     - 1.8089 V
+     - 1.8041 to 1.8089 V
      - ff_hot
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_dip (project): Output 3 ms after the input returns from a 50 us dip to 0 V, at 1 mA
      - at least 1.764, at most 1.836 V
-     - 1.8016 V
-     - 1.8005 to 1.8016 V
+     - 1.8054 V
+     - 1.8013 to 1.8054 V
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_reference_first_peak (project): Largest output after a cold start with the reference up 2 ms before the input, at 1 mA
      - at most 1.9 V
-     - 1.8063 V
-     - 1.7976 to 1.8063 V
+     - 1.8089 V
+     - 1.8041 to 1.8089 V
      - ff_hot
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - restart_reference_first (project): Output 3 ms after the input ramps with the reference already up, at 1 mA
      - at least 1.764, at most 1.836 V
-     - 1.7976 V
-     - 1.7976 to 1.8005 V
+     - 1.8054 V
+     - 1.8013 to 1.8054 V
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - dropout_ramp_ripple (project): Ringing of the output at 50 mA, no ESR and no bypass, with the input swept from 2.2 to 1.6 V and back in 12 ms
      - at most 2 mV
-     - 0.78875 mV
-     - 0.1353 to 0.78875 mV
+     - 1.1229 mV
+     - 0.23065 to 1.1229 mV
      - ss_cold
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - phase_margin_noload (project): Phase margin with no load, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least 45 deg
-     - 46.491 deg
-     - 46.491 to 57.927 deg
+     - 46.432 deg
+     - 46.432 to 57.849 deg
      - ss_hot cbyp=2.2e-06 esr=0 iload=0 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - phase_floor (project): Least phase of the loop gain where it is above unity, 0.1 to 50 mA, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least -180 deg
-     - -169.34 deg
-     - -169.34 to -98.52 deg
+     - -169.33 deg
+     - -169.33 to -98.891 deg
      - ss_cold cbyp=2.2e-06 esr=0 iload=0.0001 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - phase_floor_noload (project): Least phase of the loop gain where it is above unity with no load, ESR 0 to 1 ohm, bypass 0 to 2.2 uF, 2.5 and 3.6 V input
      - at least -180 deg
-     - -170.77 deg
-     - -170.77 to -162.32 deg
+     - -170.74 deg
+     - -170.74 to -162.34 deg
      - ss_cold cbyp=2.2e-06 esr=0 iload=0 vdd=2.5
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - limit_onset (project): Output current where the output has fallen 10%, load conductance swept through the limit
      - at least 60, at most 150 mA
-     - 77.358 mA
-     - 77.358 to 92.806 mA
+     - 77.351 mA
+     - 77.351 to 92.806 mA
      - ss_hot vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - short_current (project): Largest output current with the output shorted to ground through 0.1 ohm, 0.4 to 0.5 ms after the short; at 2.0 V input the regulator is in dropout and the low-input detector acts
      - at most 150 mA
-     - 95.726 mA
-     - 78.876 to 95.726 mA
+     - 95.734 mA
+     - 78.873 to 95.734 mA
      - ff_hot vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
-   * - startup_limit (project): Output 3 ms after a cold start into 36 ohm (50 mA), where the soft start's charging current reaches the limit
+   * - startup_limit (project): Output 3 ms after a cold start into a 72 mA sink and 2.2 uF of bypass, where the charging current takes the output current past the limit; refused where the limit's sense node never passed its threshold
      - at least 1.764, at most 1.836 V
-     - 1.7932 V
-     - 1.7932 to 1.7994 V
-     - ss_cold ramp=1e-06
+     - 1.8024 V
+     - 1.8 to 1.8024 V
+     - ss_hot ramp=1e-06
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - short_release_peak (project): Largest output after a 1 ms short through 0.1 ohm is released, at 1 mA
      - at most 1.9 V
-     - 1.8582 V
-     - 1.8381 to 1.8582 V
-     - ff_hot
+     - 1.832 V
+     - 1.827 to 1.832 V
+     - ss_hot iload=0.001
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - short_release (project): Output 3 ms after a 1 ms short through 0.1 ohm is released, at 1 mA
      - at least 1.764, at most 1.836 V
-     - 1.8029 V
-     - 1.8009 to 1.8029 V
-     - ss_hot
+     - 1.7994 V
+     - 1.7994 to 1.8003 V
+     - ss_hot iload=0.001
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - short_release_low (project): Least output from 0.5 to 25 ms after a 1 ms short through 0.1 ohm is released, at 1 mA and at no load
+     - at least 1.764, at most 1.836 V
+     - 1.7968 V
+     - 1.7968 to 1.8001 V
+     - ss_hot iload=0.001
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - short_release_high (project): Largest output from 0.5 to 25 ms after a 1 ms short through 0.1 ohm is released, at 1 mA and at no load
+     - at least 1.764, at most 1.836 V
+     - 1.8088 V
+     - 1.7998 to 1.8088 V
+     - ss_hot iload=0
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - limit_ripple (project): Output peak to peak from 0.6 to 1 ms while a 10 ohm overload holds the regulator in the limit
      - at most 2 mV
-     - 0.0494 mV
-     - 0.0028 to 0.0494 mV
-     - ff_hot vdd=3.6
+     - 0.0045 mV
+     - 0.0026 to 0.0045 mV
+     - ss_cold vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - line_fall (project): Largest output deviation after an input fall from 3.6 to 2.5 V in 1 us, from the level before it, ESR 0.1 ohm, no bypass, inside the 2% window. The bench sets both input levels, so every corner steps the whole input range at its own process and temperature.
      - at most 36 mV
-     - 7.583 mV
-     - 3.312 to 7.583 mV
-     - ss_cold iload=0.05
+     - 13.005 mV
+     - 3.591 to 13.005 mV
+     - ss_hot iload=0.05
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - line_rise (project): Largest output deviation after an input rise from 2.5 to 3.6 V in 1 us, from the level before it, ESR 0.1 ohm, no bypass, inside the 2% window. The bench sets both input levels, so every corner steps the whole input range at its own process and temperature.
      - at most 36 mV
-     - 12.236 mV
-     - 3.568 to 12.236 mV
-     - ss_hot iload=0.05
+     - 17.097 mV
+     - 3.12 to 17.097 mV
+     - ff_hot iload=0.05
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - psrr_100k (project): Supply rejection at 100 kHz, 50 mA, 2.5 V input, where the output follows the part of the input ripple that GATE does not
      - at least 30 dB
-     - 38.426 dB
-     - 38.426 to 46.44 dB
+     - 37.026 dB
+     - 37.026 to 49.652 dB
      - ff_hot iload=0.05 vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - load_step_recovery (project): Largest output deviation from its DC value at 50 mA, from 50 us after a 1 to 50 mA step in 1 us until the release 5 ms later, ESR 0.1 ohm, no bypass, inside the 1% window
+     - at most 18 mV
+     - 8.806 mV
+     - 3.688 to 8.806 mV
+     - ss_hot vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - load_release_recovery (project): Largest output deviation from its DC value at 1 mA, from 50 us after a release from 50 to 1 mA in 1 us until 5 ms later, ESR 0.1 ohm, no bypass, inside the 1% window
+     - at most 18 mV
+     - 8.637 mV
+     - 0.92 to 8.637 mV
+     - ff_hot vdd=3.6
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - load_release_peak (project): Largest output after a release from 50 to 1 mA in 1 us, less the output just before it, ESR 0.1 ohm, no bypass, inside the 2% window
+     - at most 36 mV
+     - 22.268 mV
+     - 17.969 to 22.268 mV
+     - ss_hot vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - noload_release_low (project): Least output from 0.5 to 25 ms after a 50 mA load is released to none in 1 us, ESR 0.1 ohm, no bypass
+     - at least 1.764, at most 1.836 V
+     - 1.7984 V
+     - 1.7984 to 1.7995 V
+     - ss_hot vdd=2.5
+     - extracted core, schematic bias, pass, divider
+     - met on the schematic
+   * - noload_release_high (project): Largest output from 0.5 to 25 ms after a 50 mA load is released to none in 1 us, ESR 0.1 ohm, no bypass
+     - at least 1.764, at most 1.836 V
+     - 1.8086 V
+     - 1.8053 to 1.8086 V
+     - ff_hot vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
 
@@ -357,20 +413,20 @@ The model bench's figures, from the CI job named above. The noise bench's .noise
      - ff_hot
      - ss_hot
    * - Amplifier DC gain FB to VA at 50 mA (dB)
-     - 68.47
-     - 70.23
-     - 63.66
-     - 65.33
+     - 68.44
+     - 69.81
+     - 63.89
+     - 65.02
    * - Amplifier mid-band gain
-     - 9.685
-     - 9.526
-     - 9.754
-     - 9.673
+     - 9.608
+     - 9.445
+     - 9.6
+     - 9.558
    * - Shaping zero (Hz)
-     - 188.8
-     - 157.2
-     - 228.7
-     - 153.1
+     - 191.6
+     - 159.6
+     - 248.9
+     - 158.3
    * - Follower gain VA to GATE at 50 mA
      - 0.987
      - 0.9833
@@ -378,174 +434,184 @@ The model bench's figures, from the CI job named above. The noise bench's .noise
      - 0.9839
    * - DC loop gain at 50 mA, ideal current load (dB)
      - 110.1
-     - 108.3
-     - 105.4
-     - 100.8
+     - 107.9
+     - 105.7
+     - 100.5
    * - Systematic offset at FB, 1 mA (mV)
-     - 0.447
-     - 0.3437
-     - 0.08254
-     - 0.08123
+     - 0.9556
+     - 0.5723
+     - 0.9832
+     - 0.6089
    * - Offset sigma at FB, 30 seeds (mV)
-     - 3.122
-     - 2.975
-     - 3.199
-     - 3.238
+     - 3.361
+     - 3.231
+     - 3.391
+     - 3.461
+   * - Current drawn from VREF by the core, 1 mA (nA)
+     - 50.46
+     - 34.7
+     - 84.75
+     - 50.8
+   * - Output error from that current in the reference's 10 kOhm (mV)
+     - 0.7568
+     - 0.5206
+     - 1.271
+     - 0.762
    * - Divider ratio sigma, 30 seeds (%)
-     - 0.1677
-     - 0.1678
-     - 0.1675
-     - 0.1678
+     - 0.1659
+     - 0.166
+     - 0.1658
+     - 0.166
    * - Load regulation 0.1 to 50 mA, model (mV)
-     - 0.2533
-     - 0.1655
-     - 0.6836
-     - 0.462
+     - 0.2541
+     - 0.1735
+     - 0.4746
+     - 0.4428
    * - Load regulation 0.1 to 50 mA, transistors (mV)
-     - 0.2739
-     - 0.1861
-     - 0.6983
-     - 0.4912
+     - 0.2779
+     - 0.1901
+     - 0.5056
+     - 0.4679
    * - Model less transistors (mV)
-     - 0.02061
-     - 0.02056
-     - 0.01478
-     - 0.0292
+     - 0.02385
+     - 0.01655
+     - 0.03096
+     - 0.02516
    * - Model less transistors, share of the transistors' figure (%)
-     - 7.525
-     - 11.05
-     - 2.117
-     - 5.945
+     - 8.582
+     - 8.709
+     - 6.124
+     - 5.377
    * - Line regulation 2.5 to 3.6 V at 1 mA, model (mV)
-     - -0.03713
-     - -0.06803
-     - 0.1851
-     - -0.04631
+     - -0.03167
+     - -0.06855
+     - 0.1802
+     - -0.04536
    * - Budget: systematic offset at the output (mV)
-     - 0.6705
-     - 0.5155
-     - 0.1238
-     - 0.1218
+     - 1.433
+     - 0.8584
+     - 1.475
+     - 0.9133
    * - Budget: offset mismatch, 3 sigma (mV)
-     - 14.05
-     - 13.39
-     - 14.4
-     - 14.57
+     - 15.12
+     - 14.54
+     - 15.26
+     - 15.57
    * - Budget: divider mismatch, 3 sigma (mV)
-     - 9.054
-     - 9.059
-     - 9.046
-     - 9.058
+     - 8.96
+     - 8.964
+     - 8.952
+     - 8.964
    * - Budget: load regulation (mV)
-     - 0.2533
-     - 0.1655
-     - 0.6836
-     - 0.462
+     - 0.2541
+     - 0.1735
+     - 0.4746
+     - 0.4428
    * - Budget: line regulation (mV)
-     - 0.03713
-     - 0.06803
-     - 0.1851
-     - 0.04631
+     - 0.03167
+     - 0.06855
+     - 0.1802
+     - 0.04536
    * - Output error, worst case (mV)
-     - 24.07
-     - 23.19
-     - 24.43
-     - 24.26
+     - 26.56
+     - 25.12
+     - 27.61
+     - 26.7
    * - Output error, root sum of squares (mV)
-     - 16.73
-     - 16.17
-     - 17.02
-     - 17.16
+     - 17.65
+     - 17.11
+     - 17.81
+     - 18.01
    * - Crossover at 50 mA and 2.5 V, model (Hz)
-     - 6.917e+04
-     - 7.243e+04
-     - 6.253e+04
-     - 5.882e+04
+     - 6.605e+04
+     - 6.864e+04
+     - 5.981e+04
+     - 5.622e+04
    * - Crossover at 50 mA and 2.5 V, transistors (Hz)
-     - 6.96e+04
-     - 7.286e+04
-     - 6.289e+04
-     - 5.92e+04
+     - 6.654e+04
+     - 6.913e+04
+     - 6.004e+04
+     - 5.669e+04
    * - Phase margin at 50 mA and 2.5 V, model (deg)
-     - 69.79
-     - 67.26
-     - 72.99
-     - 70.67
+     - 64.56
+     - 61.77
+     - 68.34
+     - 65.81
    * - Phase margin at 50 mA and 2.5 V, transistors (deg)
-     - 68.68
-     - 65.83
-     - 72.16
-     - 69.49
+     - 63.01
+     - 59.9
+     - 67.24
+     - 64.14
    * - Output noise 10 Hz to 100 kHz at 50 mA, model (uV)
-     - 99.72
-     - 90.94
-     - 109.5
-     - 120.7
+     - 102.1
+     - 93.4
+     - 111.5
+     - 122.9
    * - Output noise, .noise of the regulator (uV)
-     - 100.4
-     - 91.73
-     - 110.1
-     - 121.6
+     - 103.2
+     - 94.66
+     - 112.3
+     - 124.4
    * - Noise of the sinks at the output (uV)
-     - 63.25
-     - 56.23
-     - 70.08
-     - 77.9
+     - 64.56
+     - 57.56
+     - 71.17
+     - 79.14
    * - Noise of the mirror at the output (uV)
-     - 48.39
-     - 45.76
-     - 51.27
-     - 57.58
+     - 49.8
+     - 47.23
+     - 52.4
+     - 58.88
    * - Noise of the input pair at the output (uV)
-     - 29.99
-     - 27.88
-     - 32.87
-     - 35.98
+     - 30.55
+     - 28.48
+     - 33.33
+     - 36.51
    * - Noise of the core bias at the output (uV)
-     - 28.47
-     - 25.62
-     - 32.49
-     - 35.89
+     - 29.2
+     - 26.42
+     - 33.08
+     - 36.63
    * - Noise of the degeneration at the output (uV)
-     - 25.15
-     - 23.59
-     - 26.67
-     - 29.25
+     - 25.92
+     - 24.38
+     - 27.3
+     - 29.95
    * - Noise of the tails at the output (uV)
-     - 24.7
-     - 22.34
-     - 27.73
-     - 30.34
+     - 25.24
+     - 22.9
+     - 28.17
+     - 30.84
    * - Noise of the soft start at the output (uV)
      - 17.34
      - 14.56
-     - 21.07
+     - 21.09
      - 19.03
    * - Noise of the bias reference at the output (uV)
-     - 10.88
-     - 9.231
-     - 12.54
-     - 12.85
+     - 11.77
+     - 10.07
+     - 13.38
+     - 13.77
    * - Noise of the divider at the output (uV)
-     - 9.529
-     - 9.921
-     - 8.894
-     - 9.797
+     - 9.68
+     - 10.1
+     - 8.995
+     - 9.93
    * - Noise of the other at the output (uV)
-     - 7.974
-     - 7.62
-     - 8.357
-     - 9.275
+     - 8.214
+     - 7.87
+     - 8.55
+     - 9.491
    * - Noise of the shaping at the output (uV)
-     - 7.961
-     - 7.606
-     - 8.347
-     - 9.258
+     - 8.207
+     - 7.861
+     - 8.544
+     - 9.481
    * - Noise of the buffer at the output (uV)
-     - 3.459
-     - 3.248
-     - 3.775
-     - 4.2
+     - 3.555
+     - 3.356
+     - 3.854
+     - 4.305
 
 .. end table model
 

@@ -40,7 +40,7 @@ The amplifier with its recovery block, the buffer and the current limit together
 
 ## Results
 
-Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 26 min 33 s on 8 cores, SIGNOFF PASS for both configurations) on a clean clone of commit ad77fbc, 2026-12-25. The tables are written by `scripts/datasheet_table.py` from that run's reports, and were not written again for the recovery block: they lack its rows (load_step_recovery, load_release_recovery, load_release_peak, noload_release_low and _high, short_release_low and _high, model_reference_load) and give the cells before it. The sign-off run of commit 6496071 (`make check` on this machine, the recovery block in) met all 42 rows of signoff/ldo.toml at every corner in 2,014 s of its spec phase; its load-step figures are in the datasheet (Load step), and its faults phase was stopped before the end. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
+Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 70 min 54 s on 8 cores shared for most of it with up to two other simulation processes, SIGNOFF PASS for both configurations) on a clean clone of commit 7557bf7, 2026-12-26. The tables are written by `scripts/datasheet_table.py` from that run's reports. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
 
 The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match, capacitance extraction):
 
@@ -48,7 +48,7 @@ The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| core_gain | at least 48 | 63.623 | dB | ff_hot iload=0.05 vdd=2.5 | extracted layout | met |
+| core_gain | at least 48 | 63.818 | dB | ff_hot iload=0.05 vdd=2.5 | extracted layout | met |
 
 <!-- end table core -->
 
@@ -58,45 +58,53 @@ The regulator, from `signoff run signoff/ldo.toml`:
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| phase_margin | at least 45 | 65.359 | deg | ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| loop_gain | at least 60 | 99.684 | dB | ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| load_regulation | at most 6 | 0.69834 | mV | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| phase_margin | at least 45 | 59.385 | deg | ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| loop_gain | at least 60 | 99.877 | dB | ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| load_regulation | at most 6 | 4.6785 | mV | ss_cold vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
 | dropout | at most 400 | 155.7 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
-| undershoot | at most 100 | 57.658 | mV | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| psrr | at least 40 | 46.683 | dB | ss_hot iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| quiescent_current | at most 90 | 80.632 | uA | tt vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| output_noise | at most 40 | 121.62 | uV | ss_hot iload=0.05 | extracted core, schematic bias, pass, divider | missed on the schematic (stretch) |
+| undershoot | at most 100 | 48.92 | mV | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| psrr | at least 40 | 45.896 | dB | ss_hot iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| quiescent_current | at most 90 | 81.533 | uA | tt vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| output_noise | at most 40 | 124.41 | uV | ss_hot iload=0.05 | extracted core, schematic bias, pass, divider | missed on the schematic (stretch) |
 | vout_typical | at least 1.782, at most 1.818 | 1.8003 | V | tt | extracted core, schematic bias, pass, divider | met on the schematic |
 | vout | at least 1.764, at most 1.836 | 1.8003 | V | tt vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| vout_mismatch | at least 1.764, at most 1.836 | 1.8107 | V | tt sample 19 | extracted core, schematic bias, pass, divider | met on the schematic |
-| offset | no limit | 0.716 | mV | tt | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
-| offset_mismatch | no limit | 3.098 | mV | tt, sigma of 30 samples | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
-| startup | at least 1.764, at most 1.836 | 1.7976 | V | ss_cold ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
+| vout_mismatch | at least 1.764, at most 1.836 | 1.7881 | V | tt sample 3 | extracted core, schematic bias, pass, divider | met on the schematic |
+| offset | no limit | 0.733 | mV | tt | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
+| offset_mismatch | no limit | 3.3608 | mV | tt, sigma of 30 samples | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
+| startup | at least 1.764, at most 1.836 | 1.8054 | V | ss_cold ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
 | startup_bias | no limit | 0.27737 | uA | tt ramp=1e-06 | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
-| model_load_regulation | at most 0.5 | 0.0292 | mV | ss_hot | model | met on the schematic |
-| startup_noload (project) | at least 1.764, at most 1.836 | 1.8102 | V | ss_hot ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
-| startup_noload_peak (project) | at least 1.764, at most 1.836 | 1.8239 | V | ff_hot ramp=0.001 | extracted core, schematic bias, pass, divider | met on the schematic |
-| low_input_follow (project) | at most 50 | 0.72679 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
-| model_error_budget (project) | at most 36 | 17.165 | mV | ss_hot | model | met on the schematic |
-| model_crossover (project) | at most 10 | 0.6521 | % | ss_hot | model | met on the schematic |
-| model_phase_margin (project) | at most 5 | 1.4349 | deg | ss_cold | model | met on the schematic |
-| restart_dip_peak (project) | at most 1.9 | 1.807 | V | ff_hot | extracted core, schematic bias, pass, divider | met on the schematic |
-| restart_dip (project) | at least 1.764, at most 1.836 | 1.8016 | V | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
-| restart_reference_first_peak (project) | at most 1.9 | 1.8063 | V | ff_hot | extracted core, schematic bias, pass, divider | met on the schematic |
-| restart_reference_first (project) | at least 1.764, at most 1.836 | 1.7976 | V | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
-| dropout_ramp_ripple (project) | at most 2 | 0.78875 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
-| phase_margin_noload (project) | at least 45 | 46.491 | deg | ss_hot cbyp=2.2e-06 esr=0 iload=0 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| phase_floor (project) | at least -180 | -169.34 | deg | ss_cold cbyp=2.2e-06 esr=0 iload=0.0001 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| phase_floor_noload (project) | at least -180 | -170.77 | deg | ss_cold cbyp=2.2e-06 esr=0 iload=0 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| limit_onset (project) | at least 60, at most 150 | 77.358 | mA | ss_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| short_current (project) | at most 150 | 95.726 | mA | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| startup_limit (project) | at least 1.764, at most 1.836 | 1.7932 | V | ss_cold ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
-| short_release_peak (project) | at most 1.9 | 1.8582 | V | ff_hot | extracted core, schematic bias, pass, divider | met on the schematic |
-| short_release (project) | at least 1.764, at most 1.836 | 1.8029 | V | ss_hot | extracted core, schematic bias, pass, divider | met on the schematic |
-| limit_ripple (project) | at most 2 | 0.0494 | mV | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
-| line_fall (project) | at most 36 | 7.583 | mV | ss_cold iload=0.05 | extracted core, schematic bias, pass, divider | met on the schematic |
-| line_rise (project) | at most 36 | 12.236 | mV | ss_hot iload=0.05 | extracted core, schematic bias, pass, divider | met on the schematic |
-| psrr_100k (project) | at least 30 | 38.426 | dB | ff_hot iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| model_load_regulation | at most 0.5 | 0.030962 | mV | ff_hot | model | met on the schematic |
+| startup_noload (project) | at least 1.764, at most 1.836 | 1.8089 | V | ff_hot ramp=0.001 | extracted core, schematic bias, pass, divider | met on the schematic |
+| startup_noload_peak (project) | at least 1.764, at most 1.836 | 1.8093 | V | ff_hot ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
+| low_input_follow (project) | at most 50 | 0.68907 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
+| model_error_budget (project) | at most 36 | 18.014 | mV | ss_hot | model | met on the schematic |
+| model_reference_load (project) | no limit | 0.75684 | mV | tt | model | measured on the schematic (stretch) |
+| model_crossover (project) | at most 10 | 0.84246 | % | ss_hot | model | met on the schematic |
+| model_phase_margin (project) | at most 5 | 1.8697 | deg | ss_cold | model | met on the schematic |
+| restart_dip_peak (project) | at most 1.9 | 1.8089 | V | ff_hot | extracted core, schematic bias, pass, divider | met on the schematic |
+| restart_dip (project) | at least 1.764, at most 1.836 | 1.8054 | V | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
+| restart_reference_first_peak (project) | at most 1.9 | 1.8089 | V | ff_hot | extracted core, schematic bias, pass, divider | met on the schematic |
+| restart_reference_first (project) | at least 1.764, at most 1.836 | 1.8054 | V | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
+| dropout_ramp_ripple (project) | at most 2 | 1.1229 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
+| phase_margin_noload (project) | at least 45 | 46.432 | deg | ss_hot cbyp=2.2e-06 esr=0 iload=0 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| phase_floor (project) | at least -180 | -169.33 | deg | ss_cold cbyp=2.2e-06 esr=0 iload=0.0001 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| phase_floor_noload (project) | at least -180 | -170.74 | deg | ss_cold cbyp=2.2e-06 esr=0 iload=0 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| limit_onset (project) | at least 60, at most 150 | 77.351 | mA | ss_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| short_current (project) | at most 150 | 95.734 | mA | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| startup_limit (project) | at least 1.764, at most 1.836 | 1.8024 | V | ss_hot ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
+| short_release_peak (project) | at most 1.9 | 1.832 | V | ss_hot iload=0.001 | extracted core, schematic bias, pass, divider | met on the schematic |
+| short_release (project) | at least 1.764, at most 1.836 | 1.7994 | V | ss_hot iload=0.001 | extracted core, schematic bias, pass, divider | met on the schematic |
+| short_release_low (project) | at least 1.764, at most 1.836 | 1.7968 | V | ss_hot iload=0.001 | extracted core, schematic bias, pass, divider | met on the schematic |
+| short_release_high (project) | at least 1.764, at most 1.836 | 1.8088 | V | ss_hot iload=0 | extracted core, schematic bias, pass, divider | met on the schematic |
+| limit_ripple (project) | at most 2 | 0.0045 | mV | ss_cold vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| line_fall (project) | at most 36 | 13.005 | mV | ss_hot iload=0.05 | extracted core, schematic bias, pass, divider | met on the schematic |
+| line_rise (project) | at most 36 | 17.097 | mV | ff_hot iload=0.05 | extracted core, schematic bias, pass, divider | met on the schematic |
+| psrr_100k (project) | at least 30 | 37.026 | dB | ff_hot iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| load_step_recovery (project) | at most 18 | 8.806 | mV | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| load_release_recovery (project) | at most 18 | 8.637 | mV | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| load_release_peak (project) | at most 36 | 22.268 | mV | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| noload_release_low (project) | at least 1.764, at most 1.836 | 1.7984 | V | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
+| noload_release_high (project) | at least 1.764, at most 1.836 | 1.8086 | V | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
 
 <!-- end table ldo -->
 
