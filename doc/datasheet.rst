@@ -398,7 +398,7 @@ From these the model computes:
 - the forward response A0 (1 + s/wz) / ((1 + s/wp)(1 + s/wva)) Af / (1 + s/wg), with wp = wz A_mid / A0, the loop gain T = beta H gm Z with the output impedance Z of 4.7 uF and 1 mOhm, and the output noise of each group as its FB-referred density times abs(T / (1 + T))^2 / beta^2, integrated from 10 Hz to 100 kHz,
 - the output error budget: the systematic offset over beta, three sigma of the offset over beta, three sigma of the divider ratio times 1.8 V, and the load and line regulation, added as a worst case and as a root sum of squares. The reference is outside the budget.
 
-The same bench runs the regulator's load-regulation deck (``benches/dc.sp``) on the same netlist, and model_load_regulation holds the two within 0.5 mV. It also runs the stability deck at 50 mA and 2.5 V input with no ESR and no bypass, and the model computes its loop gain with the same output network. The project rows model_crossover and model_phase_margin hold the model's crossover within 10% and its phase margin within 5 deg of the transistors'. The model is 0.8 to 1.4 deg optimistic on the margin, because its single amplifier pole above the mid band rolls off more gently than the transistors do, and its crossover is within 0.7%. The project row model_error_budget holds the root sum of squares inside the 36 mV (2%) window of the output rows. The planted fault degeneration_in_rhigh draws and netlists the pair's degeneration in rhigh instead of rppd. In a run at tt outside CI on the earlier cells (300 kOhm degeneration, 1:1 mirror) it moved the model's offset sigma from 4.7 to 26 mV and its budget to 118 mV, while the model still agreed with the transistors' load regulation within 0.03 mV. In the CI job named above that fault fails model_error_budget.
+The same bench runs the regulator's load-regulation deck (``benches/dc.sp``) on the same netlist, and model_load_regulation holds the two within 0.5 mV. It also runs the stability deck at 50 mA and 2.5 V input with no ESR and no bypass, and the model computes its loop gain with the same output network. The project rows model_crossover and model_phase_margin hold the model's crossover within 10% and its phase margin within 5 deg of the transistors'. The model is 1.1 to 1.9 deg optimistic on the margin (CI run of 7557bf7), because its single amplifier pole above the mid band rolls off more gently than the transistors do, and its crossover is within 0.9%. The project row model_error_budget holds the root sum of squares inside the 36 mV (2%) window of the output rows. The planted fault degeneration_in_rhigh draws and netlists the pair's degeneration in rhigh instead of rppd. In a run at tt outside CI on the earlier cells (300 kOhm degeneration, 1:1 mirror) it moved the model's offset sigma from 4.7 to 26 mV and its budget to 118 mV, while the model still agreed with the transistors' load regulation within 0.03 mV. In the CI job named above that fault fails model_error_budget.
 
 The model bench's figures, from the CI job named above. The noise bench's .noise result is given beside the model's total.
 
@@ -675,7 +675,7 @@ Before the block, from the clean-clone CI run of commit ad77fbc:
      - 52.4
      - 3.48
 
-With the block, from the sign-off run of commit 6496071 on this machine (``make check``; written by ``scripts/load_step_table.py`` from its load_step folders):
+With the block, from the clean-clone CI run of commit 7557bf7 (written by ``scripts/load_step_table.py`` from its load_step folders):
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +824,7 @@ The follower's local loop has no break point in the drawn core, so it is read fr
 Plots
 -----
 
-Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the sign-off run named above, commit 6496071, without simulating again; the before-and-after figure adds the load_step bench at tt on commit 297860a. Each figure names that run.
+Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the clean-clone CI run of commit 7557bf7 named above, without simulating again; the before-and-after figure adds the load_step bench at tt on commit 297860a. Each figure names that run.
 
 .. image:: loop_gain.png
 
@@ -966,7 +966,7 @@ The reference reaches the amplifier through a soft start of about 0.18 ms at tt 
 Known limits
 ------------
 
-- Output noise is 91.7 to 121.6 uV from 10 Hz to 100 kHz, against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the current noise of the folding sinks, the mirror and the tails to the input (Loop model above).
+- Output noise is 94.7 to 124.4 uV from 10 Hz to 100 kHz (CI run of 7557bf7), against a stretch goal of 40 uV. The rppd degeneration that sets the mid-band gain also refers the current noise of the folding sinks, the mirror and the tails to the input (Loop model above).
 - The gate pole is 17.6 to 22.2 MHz at 50 mA, against 30 MHz in the plan. The locked phase-margin rows are met with it.
 - The buffer draws 33 to 34 uA at 50 mA, against 10 uA in the plan, and the divider 40 uA. The quiescent current at tt is in the tables above, within the 90 uA of the specification.
 - With no load the phase margin is 46.5 deg at ss_hot (2.5 V, no ESR, 2.2 uF), the smallest figure of the design, because the 40 uA of the divider is all that the pass device carries.
