@@ -868,7 +868,7 @@ Output and GATE at 0.1 mA with the input swept down from the corner's supply to 
 
 .. image:: core_layout.png
 
-The drawn core, 637 by 565 um (359,900 um2): the 30 shaping units and, below them, the 6 soft-start units and the feed capacitor; the PMOS row, the channel of net tracks and the NMOS row with its substrate tie strip; the rhigh and rppd meanders below, the shaping resistor's two halves in their NWell among them; the risers at the spine; and the current limit's block right of the spine, with its 5 pF error capacitor, its devices and its resistor meanders. Made by ``layout/plot.py`` from build/layout/core.gds of the same commit.
+The drawn core, 765 by 578 um (442,360 um2, the area that ``signoff run signoff/core.toml`` reports in the CI run named above): the 30 shaping units and, below them, the 6 soft-start units and the feed capacitor; the PMOS row, the channel of net tracks and the NMOS row with its substrate tie strip; the rhigh and rppd meanders below, the shaping resistor's two halves in their NWell among them; the risers at the spine; the current limit's block right of the spine, with its 5 pF error capacitor, its devices and its resistor meanders; and the recovery block's devices in the two rows. Made by ``layout/plot.py`` from build/layout/core.gds of the same commit.
 
 Input steps and rejection at 100 kHz
 ------------------------------------
