@@ -956,7 +956,7 @@ The IP has no thermal protection. A sustained short dissipates up to 0.34 W in t
 Low input
 ---------
 
-Below the specified 2.5 V the output stays regulated until the input nears the dropout, and below that it follows the input. Once FB falls below the soft-started reference, the detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. At 0.1 mA the input less output from 1.8 V down to 1.6 V is at most 0.73 mV (low_input_follow), and with the input swept from 2.2 to 1.6 V and back at 50 mA the output rings by at most 0.79 mV (dropout_ramp_ripple). On the earlier cells, with the 1:1 mirror, the detector held the output near 1.68 V through its own loop between about 1.83 and 1.72 V input at ss_cold and 50 mA, with 75 deg of margin at 1.8 V input in a single stability run. That loop margin was not measured again on the current cells. Nothing below 1.6 V input was run.
+Below the specified 2.5 V regulation is not held at every corner. At ss_cold with a light load the input pair loses its headroom before the pass device reaches dropout, and the output rises to follow the input, above its 2% window. Once FB falls below the soft-started reference, the detector in the amplifier pulls GATE down through the buffer, so the pass device is fully on in dropout. Inside the regulation window the detector carries no current. At 0.1 mA the input less output from 1.8 V down to 1.6 V is at most 0.73 mV (low_input_follow), and with the input swept from 2.2 to 1.6 V and back at 50 mA the output rings by at most 0.79 mV (dropout_ramp_ripple). On the earlier cells, with the 1:1 mirror, the detector held the output near 1.68 V through its own loop between about 1.83 and 1.72 V input at ss_cold and 50 mA, with 75 deg of margin at 1.8 V input in a single stability run. That loop margin was not measured again on the current cells. Nothing below 1.6 V input was run.
 
 Start-up and restart
 --------------------
