@@ -6,7 +6,7 @@ The regulator delivers 1.8 V at up to 50 mA from a 2.5 to 3.6 V input, over -40 
 Sign-off figures
 ----------------
 
-The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit 7557bf7 (2026-12-26, .ci/run with an empty HOME, 70 min 54 s on 8 cores shared for most of it with up to two other simulation processes). Rows marked (project) are the project's own. Stretch rows gate nothing.
+The tables are written by ``scripts/datasheet_table.py`` from the reports of the CI job (``signoff run signoff/core.toml`` and ``signoff run signoff/ldo.toml``, both SIGNOFF PASS) on a clean clone of commit e5e2569 (2026-12-26, .ci/run with an empty HOME, 97 min 49 s on 8 cores). Against the clean-clone CI run of commit 7557bf7, which sections below still name, only the figures that the dc bench feeds changed: load_regulation, offset and offset_mismatch, and the model's load-regulation figures in their last digit. Rows marked (project) are the project's own. Stretch rows gate nothing.
 
 The drawn core alone, extracted, with its own gain bench:
 
@@ -62,9 +62,9 @@ The regulator, with the extracted core:
      - met on the schematic
    * - load_regulation: Output change from 0.1 to 50 mA
      - at most 6 mV
-     - 4.6785 mV
-     - 0.19007 to 4.6785 mV
-     - ss_cold vdd=3.6
+     - 0.50557 mV
+     - 0.18859 to 0.50557 mV
+     - ff_hot vdd=3.6
      - extracted core, schematic bias, pass, divider
      - met on the schematic
    * - dropout: Dropout at 50 mA, where the output has fallen 1%
@@ -125,15 +125,15 @@ The regulator, with the extracted core:
      - met on the schematic
    * - offset: Error amplifier input offset in closed loop at 1 mA, untrimmed
      - no limit mV
-     - 0.733 mV
-     - 0.292 to 0.901 mV
+     - 0.732 mV
+     - 0.292 to 0.899 mV
      - tt
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
    * - offset_mismatch: Error amplifier input offset under mismatch, one sigma
      - no limit mV
-     - 3.3608 mV
-     - 3.3608 to 3.3608 mV
+     - 3.3614 mV
+     - 3.3614 to 3.3614 mV
      - tt, sigma of 30 samples
      - extracted core, schematic bias, pass, divider
      - measured on the schematic (stretch)
@@ -154,7 +154,7 @@ The regulator, with the extracted core:
    * - model_load_regulation: Load regulation of the model against the transistors at the same corner
      - at most 0.5 mV
      - 0.030962 mV
-     - 0.016553 to 0.030962 mV
+     - 0.016554 to 0.030962 mV
      - ff_hot
      - model
      - met on the schematic
@@ -481,7 +481,7 @@ The model bench's figures, from the CI job named above. The noise bench's .noise
      - 8.582
      - 8.709
      - 6.124
-     - 5.377
+     - 5.378
    * - Line regulation 2.5 to 3.6 V at 1 mA, model (mV)
      - -0.03167
      - -0.06855
@@ -746,7 +746,7 @@ With the block, from the clean-clone CI run of commit 7557bf7 (written by ``scri
 
 .. image:: load_step_before_after.png
 
-The step and the release at tt, 2.5 V, before the block (dashed, the load_step bench at tt on commit 297860a, the last commit before the block) and with it (solid, the run named above).
+The step and the release at tt, 2.5 V, before the block (dashed, the load_step bench at tt on commit 297860a, the last commit before the block) and with it (solid, the clean-clone CI run of commit 7557bf7).
 
 On a release from 50 mA to no load in 1 us and on a 1 ms short released into no load or into 1 mA, the output stays inside the 2% window from 0.5 to 25 ms after the edge at every corner and both inputs (project rows noload_release_low, noload_release_high, short_release_low and short_release_high). Before the block the release to no load peaked at 1.854 to 1.867 V, stayed above 1.836 V for 2 to 4 ms, and undershot to 1.767 V about 11 ms later.
 
@@ -824,7 +824,7 @@ The follower's local loop has no break point in the drawn core, so it is read fr
 Plots
 -----
 
-Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the clean-clone CI run of commit 7557bf7 named above, without simulating again; the before-and-after figure adds the load_step bench at tt on commit 297860a. Each figure names that run.
+Every curve below is drawn by ``make plots`` (``scripts/plot_curves.py``) from the run folders of the clean-clone CI run of commit 7557bf7, without simulating again; the before-and-after figure adds the load_step bench at tt on commit 297860a. The load regulation is drawn by the same script from the CI run of commit e5e2569 named above. Each figure names its run.
 
 .. image:: loop_gain.png
 

@@ -40,7 +40,7 @@ The amplifier with its recovery block, the buffer and the current limit together
 
 ## Results
 
-Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 70 min 54 s on 8 cores shared for most of it with up to two other simulation processes, SIGNOFF PASS for both configurations) on a clean clone of commit 7557bf7, 2026-12-26. The tables are written by `scripts/datasheet_table.py` from that run's reports. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
+Worst case over the corners tt, ss_cold, ff_hot and ss_hot and every grid point of each row, from the CI job (.ci/run with an empty HOME, 97 min 49 s on 8 cores, SIGNOFF PASS for both configurations) on a clean clone of commit e5e2569, 2026-12-26. The tables are written by `scripts/datasheet_table.py` from that run's reports. The Source column says where each figure comes from. Every transistor row of the regulator is simulated with the core extracted from its drawn layout (capacitance only) and the bias reference, pass device and divider as schematics, which signoff labels "on the schematic". The model rows come from the Python loop model. Rows marked (project) are the project's own, and stretch rows gate nothing.
 
 The drawn core, from `signoff run signoff/core.toml` (zero DRC errors, LVS match, capacitance extraction):
 
@@ -60,7 +60,7 @@ The regulator, from `signoff run signoff/ldo.toml`:
 |---|---|---|---|---|---|---|
 | phase_margin | at least 45 | 59.385 | deg | ss_cold cbyp=0 esr=0 iload=0.05 vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
 | loop_gain | at least 60 | 99.877 | dB | ff_hot cbyp=0 esr=0 iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
-| load_regulation | at most 6 | 4.6785 | mV | ss_cold vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
+| load_regulation | at most 6 | 0.50557 | mV | ff_hot vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
 | dropout | at most 400 | 155.7 | mV | ss_cold | extracted core, schematic bias, pass, divider | met on the schematic |
 | undershoot | at most 100 | 48.92 | mV | ss_hot vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
 | psrr | at least 40 | 45.896 | dB | ss_hot iload=0.05 vdd=2.5 | extracted core, schematic bias, pass, divider | met on the schematic |
@@ -69,8 +69,8 @@ The regulator, from `signoff run signoff/ldo.toml`:
 | vout_typical | at least 1.782, at most 1.818 | 1.8003 | V | tt | extracted core, schematic bias, pass, divider | met on the schematic |
 | vout | at least 1.764, at most 1.836 | 1.8003 | V | tt vdd=3.6 | extracted core, schematic bias, pass, divider | met on the schematic |
 | vout_mismatch | at least 1.764, at most 1.836 | 1.7881 | V | tt sample 3 | extracted core, schematic bias, pass, divider | met on the schematic |
-| offset | no limit | 0.733 | mV | tt | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
-| offset_mismatch | no limit | 3.3608 | mV | tt, sigma of 30 samples | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
+| offset | no limit | 0.732 | mV | tt | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
+| offset_mismatch | no limit | 3.3614 | mV | tt, sigma of 30 samples | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
 | startup | at least 1.764, at most 1.836 | 1.8054 | V | ss_cold ramp=1e-06 | extracted core, schematic bias, pass, divider | met on the schematic |
 | startup_bias | no limit | 0.27737 | uA | tt ramp=1e-06 | extracted core, schematic bias, pass, divider | measured on the schematic (stretch) |
 | model_load_regulation | at most 0.5 | 0.030962 | mV | ff_hot | model | met on the schematic |
