@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.decklines import bench_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dc.sp"
 
@@ -40,13 +42,6 @@ def capacitor(extra="0"):
     return f"vcap vout capnode 0\nbcap capnode 0 i = {LEAK} + {LEAD_IN} + {extra}"
 
 
-def bench_lines(first, last):
-    lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k > start and line.startswith(last))
-    return "\n".join(lines[start:stop])
-
-
 def run_sweep(tmp_path, capacitor_lines, level=1.8, biasok=1):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
@@ -55,7 +50,7 @@ def run_sweep(tmp_path, capacitor_lines, level=1.8, biasok=1):
 .control
 set num_threads=1
 set biasok = {biasok}
-{bench_lines("* LOAD SWEEP", ".endc")}
+{bench_lines(BENCH, "* LOAD SWEEP", ".endc")}
 .endc
 .end
 """

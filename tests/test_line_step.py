@@ -5,19 +5,14 @@ from pathlib import Path
 
 import pytest
 
+from tests.decklines import bench_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "line_step.sp"
 
 # The bench's reference readout, at a running value and with the reference dead.
 RUNNING = "ireplica 0 replicasense 0.28u\nvreplica replicasense 0 0"
 DEAD = "ireplica 0 replicasense 0.01u\nvreplica replicasense 0 0"
-
-
-def bench_lines(first, last):
-    lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k > start and line.startswith(last))
-    return "\n".join(lines[start:stop])
 
 
 def bump(height, centre, width=20e-6):
@@ -38,7 +33,7 @@ def run_deck(tmp_path, title, source, timeout=120):
 .control
 set num_threads=1
 tran 1u 6.1m 0 1u
-{bench_lines("* DEVIATIONS", "* output and input against time")}
+{bench_lines(BENCH, "* DEVIATIONS", "* output and input against time")}
 .endc
 .end
 """

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.decklines import bench_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dropout_ramp.sp"
 
@@ -12,24 +14,17 @@ BENCH = ROOT / "benches" / "dropout_ramp.sp"
 SWEEP = "vsweep sweep 0 sin(1.5 0.3 83.333 0 0 90)"
 
 
-def bench_lines(first, last):
-    lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k >= start and line.startswith(last))
-    return "\n".join(lines[start:stop + 1])
-
-
 def run_ripple(tmp_path, source):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     deck = f"""Ripple filter of the dropout sweep bench on a known output
 {source}
-{bench_lines("* RIPPLE FILTER", "rsecond")}
+{bench_lines(BENCH, "* RIPPLE FILTER", "rsecond", through=True)}
 .control
 set num_threads=1
 tran 0.2u 12m 0 0.2u
-{bench_lines("meas tran ripple_high", "meas tran ripple_low")}
-{bench_lines("let ripple_mv", "let ripple_mv")}
+{bench_lines(BENCH, "meas tran ripple_high", "meas tran ripple_low", through=True)}
+{bench_lines(BENCH, "let ripple_mv", "let ripple_mv", through=True)}
 echo "ramp_ripple_mv = $&ripple_mv"
 .endc
 .end
@@ -67,7 +62,7 @@ def test_larger_of_two_bursts(tmp_path, first, second):
 
 
 def test_missing_output_fails(tmp_path):
-    deck = f"Ripple filter with no output\n{bench_lines('* RIPPLE FILTER', 'rsecond')}\n.end\n"
+    deck = f"Ripple filter with no output\n{bench_lines(BENCH, '* RIPPLE FILTER', 'rsecond', through=True)}\n.end\n"
     (tmp_path / "ripple.sp").write_text(deck)
     result = subprocess.run([shutil.which("ngspice"), "-b", "ripple.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)

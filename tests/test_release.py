@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.decklines import bench_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 NOLOAD = ROOT / "benches" / "noload_release.sp"
 SHORT = ROOT / "benches" / "short_release.sp"
@@ -14,14 +16,6 @@ SHORT = ROOT / "benches" / "short_release.sp"
 RUNNING = "ireplica 0 replicasense 0.28u\nvreplica replicasense 0 0"
 DEAD = "ireplica 0 replicasense 0.01u\nvreplica replicasense 0 0"
 FIGURES = ("peak_v", "vout_v", "vout_min_v", "vout_max_v")
-
-
-def bench_lines(bench, first, last):
-    """Lines of a bench from the one starting with first up to the one before last."""
-    lines = bench.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k > start and line.startswith(last))
-    return "\n".join(lines[start:stop])
 
 
 def bump(height, centre, width=0.1e-3):

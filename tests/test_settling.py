@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from shaper import settling
+from tests.decklines import bench_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "load_step.sp"
@@ -334,13 +335,6 @@ def test_missing_folder_fails():
 
 # BENCH FILES THROUGH NGSPICE
 
-def bench_lines(first, last):
-    lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k >= start and line.startswith(last))
-    return "\n".join(lines[start:stop + 1])
-
-
 def test_bench_files_on_a_known_output(tmp_path):
     # An ideal 1.8 V source behind 0.1 ohm at DC and 1 ohm above 160 Hz, where
     # 1 mH shunts the 1 ohm: the drop of a 49 mA step is 49 mV and decays in 1 ms.
@@ -352,12 +346,12 @@ rdc source middle 0.1
 rac middle vout 1
 lac middle vout 1m
 cout vout 0 4.7u
-{bench_lines("iout", "iout")}
-{bench_lines(".save", ".save")}
+{bench_lines(BENCH, "iout", "iout", through=True)}
+{bench_lines(BENCH, ".save", ".save", through=True)}
 .control
 set num_threads=1
-{bench_lines("set wr_singlescale", "wrdata load_step_dc.txt")}
-{bench_lines("* HOLD AND RELEASE", "wrdata load_step.txt")}
+{bench_lines(BENCH, "set wr_singlescale", "wrdata load_step_dc.txt", through=True)}
+{bench_lines(BENCH, "* HOLD AND RELEASE", "wrdata load_step.txt", through=True)}
 .endc
 .end
 """

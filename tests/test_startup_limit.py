@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.decklines import bench_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "startup_load.sp"
 
@@ -16,14 +18,6 @@ THRESHOLD = "bthreshold xldo.xcore.xlimit_threshold 0 v = v(refsource) / 4"
 # 2 V for a microsecond at 2 us, as at the end of the hold, which must not count
 GLITCH = "2 * exp(-((time - 2u) / 0.5u)^2)"
 FIGURES = ("vout_v", "sense_peak_v", "threshold_v", "sense_excess_mv")
-
-
-def bench_lines(first, last):
-    """Lines of the bench from the one starting with first up to the one before last."""
-    lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith(first))
-    stop = next(k for k, line in enumerate(lines) if k > start and line.startswith(last))
-    return "\n".join(lines[start:stop])
 
 
 def settled(level):
@@ -45,12 +39,12 @@ def run_limit(tmp_path, ramp, *lines):
     circuit = "\n".join(lines)
     deck = f"""Start-up limit readings on known nodes
 .param vdd=2.5 vref=1.2 ramp={ramp}
-{bench_lines("vrefsource", "rref")}
+{bench_lines(BENCH, "vrefsource", "rref")}
 {circuit}
 .control
 set num_threads=1
-{bench_lines("tran ", "let ibias")}
-{bench_lines("let ibias", ".endc")}
+{bench_lines(BENCH, "tran ", "let ibias")}
+{bench_lines(BENCH, "let ibias", ".endc")}
 .endc
 .end
 """
